@@ -1,0 +1,194 @@
+# =============================================================================
+# heldop.py  Operating point of the held analog top
+# =============================================================================
+"""Shared steps of the held-code command benches.
+
+The whole analog top has three DC solutions (no current, a low-current state
+with both npn sides off, and the operating point), and ngspice's own DC search
+does not find the right one. A short transient from power-up, calibration
+bias first and release at 40 us as the controller does it, settles on the
+operating point; every node's final voltage then becomes a .nodeset for the
+AC, noise or DC deck that follows.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SETTLE_US = 100
+RELEASE_US = 40
+INCLUDES = ("spice/vref_core.spice", "spice/vref_ea.spice",
+            "spice/vref_analog.spice", "benches/held.spice")
+
+
+def fail(message):
+    sys.exit(f"{Path(sys.argv[0]).name}: {message}")
+
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        fail(f"environment variable {missing} is not set")
+
+
+def run(deck, path):
+    path.write_text(deck)
+    log = path.with_suffix(".log")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
+                            capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"ngspice failed on {path.name}, see {log}")
+    return result.stdout
+
+
+def held_circuit(header, netlist, code, state=0, mode=0, trel=0, supply="{vdd}",
+                 vdda_ac="", extra="", rotate=0):
+    includes = "\n".join(f".include {ROOT / name}" for name in INCLUDES)
+    return f""".include {header}
+.include {netlist}
+{includes}
+vdda  vdda_src 0 {supply} {vdda_ac}
+rvdda vdda_src vdda 2
+vddl  vddl_src 0 {{vddl}}
+rvddl vddl_src vddl 2
+xhold vdda 0 cal calb irst irstb strobe
++ d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vref_held
++ code={code} state={state} mode={mode} trel={trel} rotate={rotate}
+{extra}"""
+
+
+def analog_top(pg_amp="pg"):
+    return f"""xtop vdda vddl 0 vref ready cmp strobe cal calb irst irstb
++ d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vref_analog
+xload vref 0 cap_cmim w=36.3u l=36.3u
+"""
+
+
+def settle(run_dir, header, netlist, code, circuit_lines, temp=None, supply=None):
+    """Power-up transient; returns .nodeset lines for every node at its end."""
+    level = "{vdd}" if supply is None else f"{supply}"
+    temperature = f".temp {temp}" if temp is not None else ""
+    deck = f"""* held operating point by transient settling
+{held_circuit(header, netlist, code, trel=f"{RELEASE_US}u",
+              supply=f"pwl(0 0 10u {level})")}
+{temperature}
+{circuit_lines}
+.option interp klu method=gear
+.control
+set num_threads=1
+tran 5u {SETTLE_US}u 0 100n
+set filetype=ascii
+write settle.raw
+.endc
+.end
+"""
+    run(deck, run_dir / "settle.sp")
+    return nodesets(run_dir / "settle.raw")
+
+
+def nodesets(raw_path):
+    """.nodeset lines from the last point of an ASCII raw file."""
+    if not raw_path.exists():
+        fail(f"{raw_path} was not written")
+    lines = raw_path.read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split()[-1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        fail(f"{raw_path} is not an ASCII raw file")
+    variables = [lines[start + k].split("\t") for k in range(count)]
+    values = [l for l in lines[values_at:] if l.strip()]
+    point = len(values) // count - 1
+    if point < 0:
+        fail(f"{raw_path} holds no point")
+    last = values[point * count:(point + 1) * count]
+    result = []
+    for (_, _, name, kind), text in zip((v[:4] for v in variables), last):
+        if kind != "voltage" or not name.startswith("v(") or "#" in name:
+            continue
+        value = float(text.split()[-1])
+        result.append(f".nodeset {name}={value:.7g}")
+    if not result:
+        fail(f"{raw_path} holds no node voltage")
+    return "\n".join(result)
+
+
+def figures(text, names):
+    """Prints 'name = number' for each name that the deck echoed; all must be there."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            try:
+                found[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                fail(f"cannot read the figure line '{line}'")
+    missing = [name for name in names if name not in found]
+    if missing:
+        fail(f"no value for {', '.join(missing)}")
+    for name in names:
+        print(f"{name} = {found[name]:.6g}")
+
+
+ROTATE_RELEASE_US = 30
+ROTATE_STOP_US = 130
+ROTATE_PERIODS = 4
+
+
+def rotating_output(run_dir, name, header, netlist, code, temp=None, supply=None):
+    """Output averaged over whole DEM periods, the Q1 role rotating live."""
+    level = "{vdd}" if supply is None else f"{supply}"
+    temperature = f".temp {temp}" if temp is not None else ""
+    start = ROTATE_STOP_US - 9 * ROTATE_PERIODS
+    deck = f"""* held code, live rotation, averaged over whole periods
+{held_circuit(header, netlist, code, trel=f"{ROTATE_RELEASE_US}u",
+              supply=f"pwl(0 0 10u {level})", rotate=1)}
+{temperature}
+{analog_top()}
+.option klu method=gear
+.control
+set num_threads=1
+save v(vref)
+tran 20n {ROTATE_STOP_US}u 0 100n
+let vmean = -1
+meas tran vmean avg v(vref) from={start}u to={ROTATE_STOP_US}u
+echo "vmean = $&vmean"
+.endc
+.end
+"""
+    text = run(deck, run_dir / f"{name}.sp")
+    for line in text.splitlines():
+        if line.startswith("vmean = "):
+            value = float(line.split("=")[1])
+            if value < 0:
+                fail(f"no average in {name}")
+            return value
+    fail(f"no average in {name}")
+
+
+# From the .nodeset alone ngspice's operating point can still end in its
+# transient fallback and fail; a second op starts from the first one's last
+# iterate and converges. The output is then checked to be near 600 mV, so a
+# false state never reaches the analysis.
+OPERATING_POINT = """op
+op
+let vref_op_mv = v(vref)*1000
+echo "vref_op_mv = $&vref_op_mv"
+if vref_op_mv < 500
+  echo "error: operating point off the reference level"
+  quit 1
+end
+if vref_op_mv > 700
+  echo "error: operating point off the reference level"
+  quit 1
+end"""

@@ -1,0 +1,158 @@
+=====================================
+numbat-vref design review findings
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reading it against the
+specification, with hand calculations on the kit's model files. A second
+reading added R11 to R15. Every finding below holds for the plan as first
+written; the table gives the failing case, its severity, the fix kept in the
+design and the run or test that covers it. The status column says where that
+run stands in the current tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+     - Status
+   * - R1
+     - Every npn13G2 instance carries 10 % area sigma, so a static 1:8 array
+       puts about 13 mV (1 sigma, PTAT) on the output, outside the
+       calibration.
+     - blocks rows 1, 2
+     - Nine units rotate the Q1 role every clock after release (DEM); the core
+       loop averages the rotation.
+     - ``drift`` over the 12 seeds with rotation; a recorded run with the
+       rotation stopped.
+     - ``drift`` built with live rotation; its runs stop with a timestep
+       error (design note 7), so no figure yet; the stopped-rotation run is
+       not built
+   * - R2
+     - A DAC current into a weak-inversion pair gives a trim step that scales
+       with absolute temperature (0.78x at -40 C, 1.33x at 125 C).
+     - blocks row 2
+     - The trim step is a resistor ratio: DAC current into the pair's rppd
+       source degeneration.
+     - ``offset`` at codes 0 and 63 over temperature; calibrate cold, read hot.
+     - trim span at codes 0 and 63 printed by ``offset`` (15.74 mV at tt);
+       the over-temperature check ran only as a block bench (-0.06 % and
+       +0.18 %); no committed bench yet
+   * - R3
+     - The Miller capacitor kept the previous bits' charge, so each strobe
+       read the sum of all residues (+1.30 mV ends at code 32, not 34).
+     - blocks rows 1, 5
+     - Both ends of Cc are reset in cycle 0 of every bit, through the wait and
+       through release.
+     - ``make cal-check``: +1.3, +3.1, -1.6, -2.6 mV forced, code within one
+       of ideal.
+     - ``make cal-check`` at tt: 0, -1.6 and -2.6 mV land on the ideal
+       code; +1.3 and +3.1 mV did not finish within 175 us; ss_cold and
+       ff_hot not run
+   * - R4
+     - Switching the inverting input closed the core loop with positive
+       feedback.
+     - blocks every row
+     - The non-inverting input switches (``vb`` in run, ``va`` in
+       calibration); the keep rule follows.
+     - ``stab_core`` (positive return ratio T at DC means negative feedback)
+       and ``startup``.
+     - ``stab_core`` at tt: T positive at DC (80.8 dB), 83 degrees at 11.2
+       kHz (bench run by hand); ``startup`` pending
+   * - R5
+     - With a 1 ms ramp the bits ran while VDDA was below 0.4 V and the code
+       ended at 0.
+     - risks row 1
+     - A ``ready`` flag from the start-up block gates the sequence; its loss
+       restarts calibration.
+     - ``startup`` (1 ms ramp, ``rst_n`` at 10 us, both temperature ends).
+     - circuit built; ``startup`` bench built, see ``signoff/pending``;
+       reset test with a late ``ready`` not built
+   * - R6
+     - The system bench read the output inside its own settling window.
+     - risks rows 5, function
+     - Run to ``done`` + 150 us, final value the mean of the last 20 us,
+       ``t_settle`` the last time 6 mV away, no figure without ``done``.
+     - ``system``; a copy with Cc ten times larger must report ``t_settle``
+       beyond 143 us.
+     - ``system`` follows the rule; the copy with Cc ten times larger is
+       not built
+   * - R7
+     - Riso and the loop alone cannot give 30 dB at 100 kHz.
+     - risks row 4
+     - ``pg`` held to VDDA by C_pg, cascoded mirrors, buffer rejection.
+     - ``psrr`` at the three corners.
+     - ``psrr`` 25.8 dB at tt and ss_cold, unmet, pending
+   * - R8
+     - The white noise floor is about 80 uVrms at the planned currents.
+     - stretch only
+     - None within 60 uA; the stretch row prints unmet.
+     - ``noise``.
+     - ``noise`` bench built; no value in the last sign-off run (operating
+       point); per-source table not built
+   * - R9
+     - The amplifier's input range missed ``va`` at the hot corner (0.53 V).
+     - minor
+     - Amplifier designed for 0.45 to 0.85 V.
+     - ``offset`` at ``ff_hot`` and ``ss_cold``.
+     - ``offset`` runs at tt with 12 seeds only; ``ff_hot`` and ``ss_cold``
+       not run
+   * - R10
+     - The gain and mirror budget lines were short (g = 5.3, M1/M2 at
+       -9.4 mV per %).
+     - minor
+     - Both mirrors at sigma of 0.06 % or less, 2.0 mV at 3 sigma.
+     - The model's sensitivity table against transistor runs.
+     - model not built
+   * - R11
+     - One Miller capacitor cannot give both an 11 kHz core loop and a
+       calibration integrator that lifts 0.25 mV past the comparator's offset
+       in 14 us.
+     - blocks rows 1, 5
+     - Split Cc: a small section integrates in calibration; the run section,
+       precharged under ``irst``, is connected only in run.
+     - ``make cal-check``; ``stab_core``.
+     - split Cc in ``vref_ea``; ``make cal-check`` at tt; ``stab_core`` at
+       tt 83 degrees
+   * - R12
+     - ``drift`` and ``line`` average static DEM states, so the switches'
+       charge injection at each handover is not seen.
+     - risks rows 1 to 3
+     - Force-and-sense DEM switches of a few um keep the charge small;
+       live-rotation transients at the sweep ends are to be added.
+     - ``drift`` and ``line`` with live rotation.
+     - ``drift`` and ``line`` average live rotation over whole periods;
+       ``line`` 1.04 mV at tt
+   * - R13
+     - ``ready`` sensed core current only, so a slow ramp could be calibrated
+       while the amplifier was starved.
+     - risks row 1
+     - ``ready`` also needs a replica of the amplifier's tail and input device
+       to carry current, which it does only with headroom to spare.
+     - ``startup`` with a planted amplifier offset.
+     - ``ready`` needs the replica's current and the kick off; ``startup``
+       with a planted offset not built
+   * - R14
+     - With an NMOS second stage the Miller capacitor ties ``pg`` to ground
+       above the dominant pole, so C_pg cannot hold the mirrors' source-gate
+       voltage at 100 kHz.
+     - risks row 4
+     - Second stage referred to VDDA (PMOS common source on ``pg``).
+     - ``psrr``.
+     - PMOS common-source second stage on ``pg``; ``psrr`` still 25.8 dB,
+       unmet
+   * - R15
+     - At release the ``pg_cal`` bias was off while ``irst`` still tied the
+       amplifier output to it.
+     - risks rows 1, 5
+     - The calibration bias stays on while ``cal`` or ``irst`` is asserted;
+       ``vref_startup`` takes ``irst`` and ``irstb``.
+     - ``system`` release and settling.
+     - calibration bias on while ``cal`` or ``irst``; ``system`` passes at
+       tt and ss_cold

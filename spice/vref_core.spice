@@ -1,0 +1,106 @@
+* =============================================================================
+* vref_core.spice  Banba core with rotating npn array
+* =============================================================================
+
+.subckt vref_core vdda vssa pg va vb vq2 vbg
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8
+
+* ---------------------------------------------------------------------------
+* mirror, 4 uA a branch
+* ---------------------------------------------------------------------------
+* Long devices at about 0.5 V overdrive keep the M1/M2/M3 ratios tight; the
+* cascodes hold the three drains (va, vb, vbg) at equal source-drain voltage.
+xm1  m1d pg   vdda vdda sg13_hv_pmos w=8u l=8u ng=1
+xm2  m2d pg   vdda vdda sg13_hv_pmos w=8u l=8u ng=1
+xm3  m3d pg   vdda vdda sg13_hv_pmos w=8u l=8u ng=1
+xm1c va  pcas m1d  vdda sg13_hv_pmos w=8u l=2u ng=1
+xm2c vb  pcas m2d  vdda sg13_hv_pmos w=8u l=2u ng=1
+xm3c vbg pcas m3d  vdda sg13_hv_pmos w=8u l=2u ng=1
+
+* ---------------------------------------------------------------------------
+* cascode bias, 1 uA
+* ---------------------------------------------------------------------------
+* pcas sits one weak-PMOS gate drop below vdda, which leaves the mirror
+* devices about 0.5 V of source-drain voltage at every supply.
+xmb1 nbias pg    vdda  vdda sg13_hv_pmos w=2u l=8u ng=1
+xmb2 nbias nbias vssa  vssa sg13_hv_nmos w=2u l=8u ng=1
+xmb3 pcas  nbias vssa  vssa sg13_hv_nmos w=2u l=8u ng=1
+xmb4 pcas  pcas  vdda  vdda sg13_hv_pmos w=1u l=20u ng=1
+
+* ---------------------------------------------------------------------------
+* resistors and npn units
+* ---------------------------------------------------------------------------
+xres va vb vq2 vbg vssa vref_rarray
+xnpn c0 c1 c2 c3 c4 c5 c6 c7 c8 b0 b1 b2 b3 b4 b5 b6 b7 b8 vssa vref_qarray
+
+* ---------------------------------------------------------------------------
+* DEM switches, force and sense apart
+* ---------------------------------------------------------------------------
+* The collector switch carries the unit current and only moves VCE; the base
+* switch carries Ib alone (about 10 nA on Q1), so its drop in VBE stays near
+* 10 uV. sel_k = 1 makes unit k Q1 on va; selb_k puts it among the eight on vq2.
+xsc0a c0 sel0 va  vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb0a b0 sel0 va  vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc0b c0 selb0 vq2 vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb0b b0 selb0 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc1a c1 sel1 va  vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb1a b1 sel1 va  vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc1b c1 selb1 vq2 vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb1b b1 selb1 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc2a c2 sel2 va  vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb2a b2 sel2 va  vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc2b c2 selb2 vq2 vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb2b b2 selb2 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc3a c3 sel3 va  vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb3a b3 sel3 va  vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc3b c3 selb3 vq2 vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb3b b3 selb3 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc4a c4 sel4 va  vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb4a b4 sel4 va  vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc4b c4 selb4 vq2 vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb4b b4 selb4 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc5a c5 sel5 va  vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb5a b5 sel5 va  vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc5b c5 selb5 vq2 vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb5b b5 selb5 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc6a c6 sel6 va  vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb6a b6 sel6 va  vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc6b c6 selb6 vq2 vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb6b b6 selb6 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc7a c7 sel7 va  vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb7a b7 sel7 va  vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc7b c7 selb7 vq2 vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb7b b7 selb7 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc8a c8 sel8 va  vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb8a b8 sel8 va  vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xsc8b c8 selb8 vq2 vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xsb8b b8 selb8 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
+
+* ---------------------------------------------------------------------------
+* unit keepers
+* ---------------------------------------------------------------------------
+* While a unit changes sides, both its switch pairs are off for a few ns and
+* its collector and base float; at 125 C that stopped the transient with a
+* timestep error. A long, always-on NMOS (about 0.5 Mohm) keeps each unit
+* diode-connected. In steady state it carries only the collector switch drop
+* over 0.5 Mohm, a few nA into the base node, whose switch turns that into
+* microvolts.
+xkp0 c0 vdda b0 vssa sg13_hv_nmos w=0.45u l=100u ng=1
+xkp1 c1 vdda b1 vssa sg13_hv_nmos w=0.45u l=100u ng=1
+xkp2 c2 vdda b2 vssa sg13_hv_nmos w=0.45u l=100u ng=1
+xkp3 c3 vdda b3 vssa sg13_hv_nmos w=0.45u l=100u ng=1
+xkp4 c4 vdda b4 vssa sg13_hv_nmos w=0.45u l=100u ng=1
+xkp5 c5 vdda b5 vssa sg13_hv_nmos w=0.45u l=100u ng=1
+xkp6 c6 vdda b6 vssa sg13_hv_nmos w=0.45u l=100u ng=1
+xkp7 c7 vdda b7 vssa sg13_hv_nmos w=0.45u l=100u ng=1
+xkp8 c8 vdda b8 vssa sg13_hv_nmos w=0.45u l=100u ng=1
+
+* ---------------------------------------------------------------------------
+* capacitors
+* ---------------------------------------------------------------------------
+* C_pg holds the mirrors' source-gate voltage against VDDA ripple. C_bg with
+* R2 filters the rotation ripple at vbg, outside the loop.
+xcpg pg  vdda cap_cmim w=72u l=72u
+xcbg vbg vssa cap_cmim w=80u l=80u
+.ends vref_core

@@ -1,0 +1,64 @@
+* =============================================================================
+* vref_dac.spice    6-bit trim DAC, MOS ladder steered to the pair
+* =============================================================================
+
+.subckt vref_dac vdda vssa pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3
++ db4 db5
+
+* -----------------------------------------------------------------------------
+* Ladder feed
+* -----------------------------------------------------------------------------
+* Every ladder device is the core mirror unit (w=8u l=8u, gate on pg), so the
+* division holds over temperature and the total tracks the core current. Two
+* feed units and the ladder's own unit resistance make three units in series
+* (1.33 uA at tt, LSB = total/64 = 20.8 nA).
+xfeed1  feed1  pg  vdda   vdda  sg13_hv_pmos w=8u l=8u ng=1  ; 1 of 3 in series
+xfeed2  node5  pg  feed1  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; 2 of 3 in series
+
+* -----------------------------------------------------------------------------
+* R-2R ladder
+* -----------------------------------------------------------------------------
+* Node k carries the leg of bit k. Legs are two units in series (2R), the
+* series links one unit (R). All bulks on vdda, as the division needs.
+xleg5a  leg5m  pg  node5  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; bit 5, I/2
+xleg5b  leg5   pg  leg5m  vdda  sg13_hv_pmos w=8u l=8u ng=1
+xlink4  node4  pg  node5  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; R link
+xleg4a  leg4m  pg  node4  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; bit 4, I/4
+xleg4b  leg4   pg  leg4m  vdda  sg13_hv_pmos w=8u l=8u ng=1
+xlink3  node3  pg  node4  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; R link
+xleg3a  leg3m  pg  node3  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; bit 3, I/8
+xleg3b  leg3   pg  leg3m  vdda  sg13_hv_pmos w=8u l=8u ng=1
+xlink2  node2  pg  node3  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; R link
+xleg2a  leg2m  pg  node2  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; bit 2, I/16
+xleg2b  leg2   pg  leg2m  vdda  sg13_hv_pmos w=8u l=8u ng=1
+xlink1  node1  pg  node2  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; R link
+xleg1a  leg1m  pg  node1  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; bit 1, I/32
+xleg1b  leg1   pg  leg1m  vdda  sg13_hv_pmos w=8u l=8u ng=1
+xlink0  node0  pg  node1  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; R link
+xleg0a  leg0m  pg  node0  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; bit 0, I/64
+xleg0b  leg0   pg  leg0m  vdda  sg13_hv_pmos w=8u l=8u ng=1
+
+* Termination leg takes the last I/64 to vssa, so the steered total is 63 LSB
+* and the code is centred between 31 and 32.
+xterma  termm  pg  node0  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; 2R termination
+xtermb  vssa   pg  termm  vdda  sg13_hv_pmos w=8u l=8u ng=1
+
+* -----------------------------------------------------------------------------
+* Steering switches
+* -----------------------------------------------------------------------------
+* dK = 1 sends bit K to trimp, dK = 0 to trimn. The legs stay saturated, so
+* switch drops do not enter the division.
+xsp5  trimp  db5  leg5  vdda  sg13_hv_pmos w=1u l=0.5u ng=1  ; small, low leak
+xsn5  trimn  d5   leg5  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+xsp4  trimp  db4  leg4  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+xsn4  trimn  d4   leg4  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+xsp3  trimp  db3  leg3  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+xsn3  trimn  d3   leg3  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+xsp2  trimp  db2  leg2  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+xsn2  trimn  d2   leg2  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+xsp1  trimp  db1  leg1  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+xsn1  trimn  d1   leg1  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+xsp0  trimp  db0  leg0  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+xsn0  trimn  d0   leg0  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+
+.ends vref_dac

@@ -1,0 +1,114 @@
+* =============================================================================
+* vref_ea.spice    two-stage Miller error amplifier, split compensation
+* =============================================================================
+
+.subckt vref_ea vdda vssa va vb pg pg_cal ea_out trimp trimn cal calb irst
++ irstb
+
+* -----------------------------------------------------------------------------
+* Input switch
+* -----------------------------------------------------------------------------
+* The inverting input stays on va. The non-inverting gate (inp) takes vb in
+* run and va in calibration. NMOS alone passes 0.45 to 0.85 V.
+xsw_run  vb  calb  inp  vssa  sg13_hv_nmos w=1u l=0.5u ng=1  ; gate load only
+xsw_cal  va  cal   inp  vssa  sg13_hv_nmos w=1u l=0.5u ng=1  ; gate load only
+
+* -----------------------------------------------------------------------------
+* Tail and degeneration
+* -----------------------------------------------------------------------------
+* The tail is one core mirror unit (4 uA). The DAC injects at the degenerated
+* sources, so at balance the trim is Rs times the DAC current difference,
+* independent of the pair's gm. Rs = 0.25 mV / 21.1 nA (one DAC LSB).
+xtail    tail   pg  vdda  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; core unit, 4 uA
+xrs_n    tail   trimp  vssa  rppd w=2u l=91.4u b=0             ; 11.85 kohm
+xrs_p    tail   trimn  vssa  rppd w=2u l=91.4u b=0             ; 11.85 kohm
+
+* -----------------------------------------------------------------------------
+* Input pair
+* -----------------------------------------------------------------------------
+* Current into trimp (source of the va half) adds to the effective vb - va.
+xpair  vdda  va  inp  dn  dp  trimp  trimn  vref_pair
+
+* -----------------------------------------------------------------------------
+* First-stage loads and output mirrors
+* -----------------------------------------------------------------------------
+* Diode loads are eight fingers of the NMOS unit (w=4u l=16u). The output
+* branches take one finger each, so the first stage works at 1/8 of the
+* pair's gm and the run Miller capacitor stays near 24 pF. Every percent of
+* mismatch in these branches is about 1 mV at the input, so the units are
+* long (gm/I near 8/V) and large (64 um2).
+xld_n    dn    dn    vssa  vssa  sg13_hv_nmos w=32u l=16u ng=8  ; 2.65 uA diode
+xld_p    dp    dp    vssa  vssa  sg13_hv_nmos w=32u l=16u ng=8  ; 2.65 uA diode
+xcp_p    xbal  dp    vssa  vssa  sg13_hv_nmos w=4u l=16u ng=1   ; 1/8 of dp side
+xcp_n    x     dn    vssa  vssa  sg13_hv_nmos w=4u l=16u ng=1   ; 1/8 of dn side
+
+* The PMOS mirror refers node x to vdda. It is kept wide (W/L = 4) so its
+* diode sits within 50 mV of x. A long diode here (Vsg near 1 V against
+* 0.66 V at x) gives up to 0.9 mV of offset that is not the same in
+* calibration and in run.
+xmir_d   xbal  xbal  vdda  vdda  sg13_hv_pmos w=16u l=4u ng=1  ; 0.33 uA, 64 um2
+xmir_o   x     xbal  vdda  vdda  sg13_hv_pmos w=16u l=4u ng=1  ; pushes into x
+
+* -----------------------------------------------------------------------------
+* Second stage
+* -----------------------------------------------------------------------------
+* The load copies half of both diode loads, so its sum does not depend on
+* the differential signal. The common source is eight short units (w=4u
+* l=1u, 0.33 uA each), the unit of the balance replicas below.
+* In run the load follows pg through the tail, a negative conductance of
+* about 3.6/V times its current at pg. The units run near gm/I = 16/V, so gm
+* of the common source stays four times larger. Short units also keep the
+* capacitance of x small, so x returns from a rail within the reset cycle.
+xcs      ea_out  x   vdda  vdda  sg13_hv_pmos w=32u l=1u ng=8    ; 8 units, 2.65 uA
+xload_n  ea_out  dn  vssa  vssa  sg13_hv_nmos w=16u l=16u ng=4  ; half of dn load
+xload_p  ea_out  dp  vssa  vssa  sg13_hv_nmos w=16u l=16u ng=4  ; half of dp load
+
+* -----------------------------------------------------------------------------
+* Compensation
+* -----------------------------------------------------------------------------
+* gm1 is the first stage's transconductance into x, 3.4 uS at tt.
+*   calibration  gm1/Cc = 3.4 uS / 0.30 pF = 1.1e7 /s  (0.25 mV -> 40 mV in 14 us)
+*   run          gm1/Cc = 3.4 uS / 24.1 pF = 1.4e5 /s  (1.8e5 /s with the load's
+*                self-bias gain), for 2 pi 11 kHz / (gm_M 28 kohm) = 1.7e5 /s
+* The 0.30 pF includes about 50 fF of Cgd and switch overlap.
+xcc_cal  ea_out  x  cap_cmim w=12.9u l=12.9u                     ; 0.25 pF
+
+* Run capacitor from pg to ccrun. ccrun joins x only in run (cal = 0). In
+* calibration it sits on xpre, a replica of the balance level of x, so the
+* loop restarts at balance after release.
+xcc_run1  pg  ccrun  cap_cmim w=63u l=63u                        ; 6 pF
+xcc_run2  pg  ccrun  cap_cmim w=63u l=63u                        ; 6 pF
+xcc_run3  pg  ccrun  cap_cmim w=63u l=63u                        ; 6 pF
+xcc_run4  pg  ccrun  cap_cmim w=63u l=63u                        ; 6 pF
+xsw_cc    ccrun  cal   x     vdda  sg13_hv_pmos w=1u l=0.5u ng=1  ; run only
+xsw_pre   ccrun  calb  xpre  vdda  sg13_hv_pmos w=1u l=0.5u ng=1  ; calibration
+
+* -----------------------------------------------------------------------------
+* Balance replicas
+* -----------------------------------------------------------------------------
+* Equal NMOS units on both diode loads feed short PMOS units, so xpre and
+* xrst sit at the balance level of x whatever the differential input. The
+* mirror diode xbal sinks only 0.33 uA, too little to pull x back from the
+* vdda rail within the 1 us reset, so x resets to xrst (1.33 uA). ccrun
+* keeps its own replica xpre, because the charge of x would otherwise move
+* ccrun and couple into pg through the run capacitor.
+xpre_n   xpre  dn    vssa  vssa  sg13_hv_nmos w=4u l=16u ng=1  ; 1/8 of dn side
+xpre_p   xpre  dp    vssa  vssa  sg13_hv_nmos w=4u l=16u ng=1  ; 1/8 of dp side
+xpre_d   xpre  xpre  vdda  vdda  sg13_hv_pmos w=8u l=1u ng=2   ; two short units
+xrst_n   xrst  dn    vssa  vssa  sg13_hv_nmos w=8u l=16u ng=2  ; 2/8 of dn side
+xrst_p   xrst  dp    vssa  vssa  sg13_hv_nmos w=8u l=16u ng=2  ; 2/8 of dp side
+xrst_d   xrst  xrst  vdda  vdda  sg13_hv_pmos w=16u l=1u ng=4  ; four short units
+
+* -----------------------------------------------------------------------------
+* Output and reset switches
+* -----------------------------------------------------------------------------
+* Transmission gates because pg runs from 0.95 V (ss_cold) to 2.5 V (ff_hot).
+xsw_on   ea_out  calb   pg      vssa  sg13_hv_nmos w=1u l=0.5u ng=1  ; run
+xsw_op   ea_out  cal    pg      vdda  sg13_hv_pmos w=2u l=0.5u ng=1  ; run
+xrst_on  ea_out  irst   pg_cal  vssa  sg13_hv_nmos w=1u l=0.5u ng=1  ; reset
+xrst_op  ea_out  irstb  pg_cal  vdda  sg13_hv_pmos w=2u l=0.5u ng=1  ; reset
+
+* x sits near vdda, so a PMOS alone resets it.
+xrst_x   x  irstb  xrst  vdda  sg13_hv_pmos w=1u l=0.5u ng=1        ; reset
+
+.ends vref_ea
