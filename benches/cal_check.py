@@ -20,6 +20,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import heldop
+
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 OFFSETS_MV = (0.0, 1.3, 3.1, -1.6, -2.6)
@@ -63,31 +65,13 @@ rforce inn_source inn_forced 10k
 
 
 def run_case(corner, offset_mv, work):
-    system = (ROOT / "benches" / "system.sp").read_text()
-    circuit = system.split(".control")[0].split("\n", 1)[1]
-    circuit = circuit.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", str(MODELS.parents[3]))
     leaves = "\n".join(f".include {ROOT}/spice/{name}.spice" for name in LEAVES)
     name = f"{corner}_{offset_mv:+.1f}".replace(".", "p")
     pair = work / f"pair_{name}.spice"
     pair.write_text(forced_pair(offset_mv))
     deck = work / f"cal_{name}.sp"
-    deck.write_text(f"""* calibration with a forced offset of {offset_mv} mV at {corner}
-{header(corner)}
-{leaves}
-.include {pair}
-{circuit}
-.control
-set num_threads=1
-save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 20n {STOP_US}u 0 100n
-let n = length(time) - 1
-let cal_done = v(done)[n]
-let cal_code = (v(code0)[n] gt 0.5) + 2*(v(code1)[n] gt 0.5) + 4*(v(code2)[n] gt 0.5) + 8*(v(code3)[n] gt 0.5) + 16*(v(code4)[n] gt 0.5) + 32*(v(code5)[n] gt 0.5)
-echo "cal_done = $&cal_done"
-echo "cal_code = $&cal_code"
-.endc
-.end
-""")
+    preamble = f"{header(corner)}\n{leaves}\n.include {pair}"
+    deck.write_text(heldop.calibration_deck(preamble, STOP_US))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True,
                             text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     (work / f"cal_{name}.log").write_text(result.stdout + result.stderr)

@@ -28,25 +28,7 @@ CAL_STOP_US = 175
 
 
 def calibrate(run_dir, header, netlist):
-    system = (heldop.ROOT / "benches" / "system.sp").read_text()
-    circuit = system.split(".control")[0].split("\n", 1)[1]
-    circuit = circuit.replace("$ROOT", str(heldop.ROOT))
-    deck = f"""* calibration transient of the whole circuit
-.include {header}
-.include {netlist}
-{circuit}
-.control
-set num_threads=1
-save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 20n {CAL_STOP_US}u 0 100n
-let n = length(time) - 1
-let cal_done = v(done)[n]
-let cal_code = (v(code0)[n] gt 0.5) + 2*(v(code1)[n] gt 0.5) + 4*(v(code2)[n] gt 0.5) + 8*(v(code3)[n] gt 0.5) + 16*(v(code4)[n] gt 0.5) + 32*(v(code5)[n] gt 0.5)
-echo "cal_done = $&cal_done"
-echo "cal_code = $&cal_code"
-.endc
-.end
-"""
+    deck = heldop.calibration_deck(f".include {header}\n.include {netlist}", CAL_STOP_US)
     text = heldop.run(deck, run_dir / "calibrate.sp")
     values = {}
     for name in ("cal_done", "cal_code"):

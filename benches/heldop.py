@@ -192,3 +192,50 @@ if vref_op_mv > 700
   echo "error: operating point off the reference level"
   quit 1
 end"""
+
+
+def calibration_deck(preamble, stop_us):
+    """Transient of the whole circuit with its controller that ends in the code.
+
+    preamble holds the models and the leaf cells; the circuit is the system
+    bench's, cut before its control section.
+    """
+    system = (ROOT / "benches" / "system.sp").read_text()
+    circuit = system.split(".control")[0].split("\n", 1)[1]
+    circuit = circuit.replace("$ROOT", str(ROOT))
+    circuit = circuit.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return f"""* calibration transient of the whole circuit
+{preamble}
+{circuit}
+.control
+set num_threads=1
+save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 20n {stop_us}u 0 100n
+let n = length(time) - 1
+let cal_done = v(done)[n]
+let cal_code = (v(code0)[n] gt 0.5) + 2*(v(code1)[n] gt 0.5) + 4*(v(code2)[n] gt 0.5) + 8*(v(code3)[n] gt 0.5) + 16*(v(code4)[n] gt 0.5) + 32*(v(code5)[n] gt 0.5)
+echo "cal_done = $&cal_done"
+echo "cal_code = $&cal_code"
+.endc
+.end
+"""
+
+
+def held_analysis(name, code, control, names):
+    """Settles the held analog top, then runs one AC-type analysis on it."""
+    run_dir, header, netlist = environment()
+    top = analog_top()
+    nodeset = settle(run_dir, header, netlist, code, top)
+    deck = f"""* {name} at the held code
+{held_circuit(header, netlist, code, vdda_ac="ac 1")}
+{top}
+{nodeset}
+.control
+set num_threads=1
+{OPERATING_POINT}
+{control}
+.endc
+.end
+"""
+    text = run(deck, run_dir / f"{name}.sp")
+    figures(text, names + ["vref_op_mv"])

@@ -13,29 +13,11 @@ import heldop
 
 CODE = 31
 
-
-def main():
-    run_dir, header, netlist = heldop.environment()
-    top = heldop.analog_top()
-    nodeset = heldop.settle(run_dir, header, netlist, CODE, top)
-    deck = f"""* noise at the held code
-{heldop.held_circuit(header, netlist, CODE, vdda_ac="ac 1")}
-{top}
-{nodeset}
-.control
-set num_threads=1
-{heldop.OPERATING_POINT}
-* KLU breaks .noise; the default sparse solver is kept.
-noise v(vref) vdda dec 20 10 100k
+# KLU breaks .noise; the noise deck keeps the default sparse solver.
+CONTROL = """noise v(vref) vdda dec 20 10 100k
 setplot noise2
 let vn_uvrms = onoise_total*1e6
-echo "vn_uvrms = $&vn_uvrms"
-.endc
-.end
-"""
-    text = heldop.run(deck, run_dir / "noise.sp")
-    heldop.figures(text, ["vn_uvrms", "vref_op_mv"])
-
+echo "vn_uvrms = $&vn_uvrms\""""
 
 if __name__ == "__main__":
-    main()
+    heldop.held_analysis("noise", CODE, CONTROL, ["vn_uvrms"])

@@ -12,32 +12,14 @@ import heldop
 
 CODE = 31
 
-
-def main():
-    run_dir, header, netlist = heldop.environment()
-    top = heldop.analog_top()
-    nodeset = heldop.settle(run_dir, header, netlist, CODE, top)
-    deck = f"""* psrr at the held code
-{heldop.held_circuit(header, netlist, CODE, vdda_ac="ac 1")}
-{top}
-{nodeset}
-.control
-set num_threads=1
-{heldop.OPERATING_POINT}
-ac dec 10 10 10Meg
+CONTROL = """ac dec 10 10 10Meg
 let rej = -db(v(vref)/v(vdda))
 let psrr_db = -1
 let psrr_1k_db = -1
 meas ac psrr_db find rej at=100k
 meas ac psrr_1k_db find rej at=1k
 echo "psrr_db = $&psrr_db"
-echo "psrr_1k_db = $&psrr_1k_db"
-.endc
-.end
-"""
-    text = heldop.run(deck, run_dir / "psrr.sp")
-    heldop.figures(text, ["psrr_db", "psrr_1k_db", "vref_op_mv"])
-
+echo "psrr_1k_db = $&psrr_1k_db\""""
 
 if __name__ == "__main__":
-    main()
+    heldop.held_analysis("psrr", CODE, CONTROL, ["psrr_db", "psrr_1k_db"])
