@@ -49,7 +49,7 @@ listed with their reasons in `signoff/pending`.
 | core loop (`stab_core`) | phase margin after release | 55 deg | 83.0 deg at 11.2 kHz (1) | see pending | see pending |
 | offset (`offset`) | amplifier offset before calibration, 12 seeds | reported | -1.99 to +3.04 mV | - | - |
 | 1, 2 (`drift`) | accuracy and box drift, live DEM | 1.5 %, 75 ppm/C | see pending | see pending | see pending |
-| start-up (`startup`) | output after a 1 ms ramp, -40 / 125 C | 591 to 609 mV | run stops at 670.5 / 982.5 us | 602.7 / 605.6 mV | run stops at 714.5 us / not finished |
+| start-up (`startup`) | output after a 1 ms ramp, -40 / 125 C | 591 to 609 mV | run stops at 670.5 / 982.5 us | 602.7 / 605.6 mV | run stops at 714.5 / 1036.5 us |
 
 (1) `python3 benches/stab_core.py` run by hand with the sign-off header and
 netlist of that run, after a fix to the bench's plot names; the sign-off run

@@ -19,7 +19,8 @@ slowdown of a loaded machine. The plan's CI budget is given beside each bench.
 | `route_y` | tt | about 1.7 s | 1 min | from a block run of the deck |
 
 The whole run used about 255 CPU-minutes before the `startup` runs finished,
-against the plan's 180 for the whole of CI. The `system` run is dominated by
+against the plan's 180 for the whole of CI. A whole `.ci/run` on a fresh clone
+then took 40.6 minutes of wall time and 241 CPU-minutes on 8 cores. The `system` run is dominated by
 about 25,000 time points at 13 to 20 ms each; the time points come from the
 clock and DEM edges every 0.5 us, and each costs the PSP evaluation of about
 420 MOS devices (design note 6).
