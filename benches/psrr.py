@@ -18,6 +18,12 @@ let psrr_db = -1
 let psrr_1k_db = -1
 meas ac psrr_db find rej at=100k
 meas ac psrr_1k_db find rej at=1k
+
+* A failed measure keeps its starting value of -1.
+if psrr_db eq -1
+  echo "error: no rejection at 100 kHz"
+  quit 1
+end
 echo "psrr_db = $&psrr_db"
 echo "psrr_1k_db = $&psrr_1k_db\""""
 
