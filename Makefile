@@ -10,7 +10,13 @@ CORNER  ?= tt
 RTL     := rtl/vref_sar.sv rtl/vref_sar_cosim.sv
 VVP     := build/rtl/vref_sar.vvp
 
-.PHONY: all build sim test pytest signoff pending cal-check rarray clean
+PDK_ROOT    ?= /opt/pdk
+KLAYOUT     ?= klayout
+LAYOUTS     := $(wildcard layout/vref_*.py)
+GDS         := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build layout sim test pytest signoff pending cal-check rarray clean
 
 all: build
 
@@ -22,6 +28,17 @@ build: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s vref_sar_cosim -o $@ $(RTL)
+
+# ---------------------------------------------------------------------------
+# layout
+# ---------------------------------------------------------------------------
+# Each drawn leaf is one KLayout script that writes its GDS from the kit's
+# cells; the GDS is built, never committed.
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
 
 rarray:
 	$(PYTHON) spice/gen_rarray.py > spice/vref_rarray.spice
@@ -38,13 +55,14 @@ cal-check: build
 # ---------------------------------------------------------------------------
 # tests and sign-off
 # ---------------------------------------------------------------------------
-test: build pytest signoff pending
+test: build layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs whole; the first failure is reported at the end.
+signoff: build layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
