@@ -16,7 +16,7 @@ LAYOUTS     := $(wildcard layout/vref_*.py)
 GDS         := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout sim test pytest signoff pending cal-check rarray clean
+.PHONY: all build layout rules plots sim test pytest signoff pending cal-check review rarray clean
 
 all: build
 
@@ -40,6 +40,14 @@ build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
 
+# Own measure of LU.b and the wide-metal spacings on every drawn leaf
+rules: layout
+	$(PYTHON) layout/rules.py $(GDS)
+
+# Layout pictures for doc/, generated and committed with layout/plot.py
+plots: layout
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/plot.py $(GDS)
+
 rarray:
 	$(PYTHON) spice/gen_rarray.py > spice/vref_rarray.spice
 
@@ -52,10 +60,14 @@ sim: build
 cal-check: build
 	$(PYTHON) benches/cal_check.py --corner $(CORNER)
 
+# Whole-circuit cases of the design review, outside CI (doc/review-cases.md)
+review: build
+	$(PYTHON) benches/review_cases.py
+
 # ---------------------------------------------------------------------------
 # tests and sign-off
 # ---------------------------------------------------------------------------
-test: build layout pytest signoff pending
+test: build layout rules pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -6,8 +6,8 @@
 10 kohm in series sits at the inverting gate of the amplifier's input pair,
 and compares the final code with the ideal one. The forced source adds to
 the amplifier's own offset; the ideal code is the code found with no forced
-offset plus the forced offset over the DAC step (0.499 mV, from the offset
-bench). Writes doc/cal-check.md.
+offset plus the forced offset over the DAC step at the run's own bias.
+Writes doc/cal-check.md.
 
 Usage: python3 benches/cal_check.py [--corner tt|ss_cold|ff_hot ...]
 """
@@ -17,6 +17,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,8 +25,9 @@ import heldop
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-OFFSETS_MV = (0.0, 1.3, 3.1, -1.6, -2.6)
+OFFSETS_MV = (0.0, 1.3, 3.1, -1.6, -2.6, 14.0, -14.0)
 STEP_MV = 0.499
+UNIT_A = 4e-6
 STOP_US = 175
 LEAVES = ("vref_qarray", "vref_rarray", "vref_dac", "vref_cmp", "vref_buf",
           "vref_startup", "vref_lsup", "vref_route")
@@ -38,9 +40,17 @@ CORNERS = {
 }
 
 
+def solver_options():
+    """The one solver setting of every simulation, from [spice] options."""
+    with open(ROOT / "signoff" / "vref.toml", "rb") as handle:
+        options = tomllib.load(handle).get("spice", {}).get("options", "")
+    return f".option {options}" if options else ""
+
+
 def header(corner):
     process, passive, temp, vdd, vddl = CORNERS[corner]
     return f"""* corner {corner}
+{solver_options()}
 .lib {MODELS}/cornerMOSlv.lib mos_{process}
 .lib {MODELS}/cornerMOShv.lib mos_{process}
 .lib {MODELS}/cornerRES.lib res_{passive}
@@ -77,9 +87,50 @@ def run_case(corner, offset_mv, work):
     (work / f"cal_{name}.log").write_text(result.stdout + result.stderr)
     done = re.search(r"^cal_done = (\S+)", result.stdout, re.MULTILINE)
     code = re.search(r"^cal_code = (\S+)", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or not done or not code or float(done.group(1)) < 0.5:
+    vsg = re.search(r"^cal_vsg = (\S+)", result.stdout, re.MULTILINE)
+    end = re.search(r"^cal_end_us = (\S+)", result.stdout, re.MULTILINE)
+    if not done or not code or not vsg or not end or float(done.group(1)) < 0.5:
         return None
-    return int(round(float(code.group(1))))
+    # done latches the code, so a transient that stops after done still ends
+    # in the final code; the stop is noted beside it.
+    note = ""
+    if float(end.group(1)) < STOP_US - 0.5:
+        note = f"transient stopped at {float(end.group(1)):.1f} us, after done"
+    return int(round(float(code.group(1)))), float(vsg.group(1)), note
+
+
+def trim_step(corner, vsg, work):
+    """DAC step at the run's own bias: the step scales with Rs times the unit current.
+
+    The offset bench finds STEP_MV at tt with a 4 uA unit and the tt Rs; the
+    real core sets its unit current through R0 and R1, so each corner's step
+    is rescaled by its own Rs times the unit current at the run's Vsg.
+    """
+    deck = work / f"step_{corner}.sp"
+    deck.write_text(f"""* unit current and Rs at the corner
+{header(corner)}
+vdda vdda 0 {{vdd}}
+vpg  pg   0 {{vdd - {vsg}}}
+vd   d    0 0.7
+xm   d pg vdda vdda sg13_hv_pmos w=8u l=8u ng=1
+vr   r    0 1
+xr   r 0 0 rppd w=2u l=91.4u b=0
+.control
+op
+let unit = i(vd)
+let rs = -1/i(vr)
+echo "unit = $&unit"
+echo "rs = $&rs"
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True,
+                            text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    unit = re.search(r"^unit = (\S+)", result.stdout, re.MULTILINE)
+    rs = re.search(r"^rs = (\S+)", result.stdout, re.MULTILINE)
+    if not unit or not rs:
+        sys.exit(f"cal_check: no unit current or Rs from {deck}")
+    return float(unit.group(1)), float(rs.group(1))
 
 
 def main():
@@ -87,38 +138,55 @@ def main():
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", nargs="+", default=["tt"], choices=sorted(CORNERS))
     parser.add_argument("--jobs", type=int, default=5)
+    parser.add_argument("--offsets", nargs="+", type=float, default=list(OFFSETS_MV[1:]),
+                        help="forced offsets in mV; 0 is always run first as the base")
     args = parser.parse_args()
     work = ROOT / "build" / "cal_check"
     work.mkdir(parents=True, exist_ok=True)
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (work / ".spiceinit").write_text(spiceinit.read_text())
 
+    offsets = [0.0] + [mv for mv in args.offsets if mv != 0.0]
+    rs_tt = trim_step("tt", 1.2, work)[1]
     rows = []
     failures = 0
     for corner in args.corner:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            codes = list(pool.map(lambda mv: run_case(corner, mv, work), OFFSETS_MV))
-        base = codes[0]
-        for offset_mv, code in zip(OFFSETS_MV, codes):
-            if code is None or base is None:
-                rows.append((corner, offset_mv, "-", "-", "no code (run failed or done low)"))
+            results = list(pool.map(lambda mv: run_case(corner, mv, work), offsets))
+        if results[0] is None:
+            for offset_mv in offsets:
+                rows.append((corner, offset_mv, "-", "-", "-", "no base code (run failed or done low)"))
+                failures += 1
+            continue
+        base, vsg, _ = results[0]
+        unit, rs = trim_step(corner, vsg, work)
+        step = STEP_MV * unit * rs / (UNIT_A * rs_tt)
+        for offset_mv, result in zip(offsets, results):
+            if result is None:
+                rows.append((corner, offset_mv, "-", "-", f"{step:.3f}", "no code (run failed or done low)"))
                 failures += 1
                 continue
-            ideal = round(base + offset_mv / STEP_MV)
+            code, note = result[0], result[2]
+            ideal = round(base + offset_mv / step)
             verdict = "pass" if abs(code - ideal) <= 1 else "FAIL"
             failures += verdict != "pass"
-            rows.append((corner, offset_mv, ideal, code, verdict))
+            if note:
+                verdict += f" ({note})"
+            rows.append((corner, offset_mv, ideal, code, f"{step:.3f}", verdict))
 
     lines = ["# numbat-vref calibration check", "",
              "The table below comes from `make cal-check` (benches/cal_check.py): the whole",
              "circuit as schematic, with its controller, and a forced offset source with",
              "10 kohm in series at the inverting gates of the amplifier's input pair. The",
              "ideal code is the code found with no forced offset plus the forced offset over",
-             f"the DAC step of {STEP_MV} mV; a code within one of it passes.", "",
-             "| corner | forced offset (mV) | ideal code | final code | result |",
-             "|---|---|---|---|---|"]
-    for corner, offset_mv, ideal, code, verdict in rows:
-        lines.append(f"| {corner} | {offset_mv:+.1f} | {ideal} | {code} | {verdict} |")
+             "the DAC step; a code within one of it passes. The step is the offset",
+             f"bench's {STEP_MV} mV (tt, 4 uA unit) scaled by Rs times the unit current",
+             "that the run itself settles to at its corner, since the trim is Rs times",
+             "the DAC current.", "",
+             "| corner | forced offset (mV) | ideal code | final code | step (mV) | result |",
+             "|---|---|---|---|---|---|"]
+    for corner, offset_mv, ideal, code, step, verdict in rows:
+        lines.append(f"| {corner} | {offset_mv:+.1f} | {ideal} | {code} | {step} | {verdict} |")
     lines += ["", f"Corners run: {', '.join(args.corner)}. Corners not listed were not run.", ""]
     (ROOT / "doc" / "cal-check.md").write_text("\n".join(lines))
     print("\n".join(lines))

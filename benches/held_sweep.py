@@ -5,13 +5,15 @@
 """Command bench for drift (temp) and line (vdda).
 
 A transient of the whole circuit with its controller (the system bench's
-circuit, stopped after done) finds the code. At each point of temperature or
-VDDA the analog top is then powered up again with that code held, released,
-and run with the Q1 role rotating live every microsecond; the output is
-averaged over four whole rotation periods. The average over live periods
-holds the switches' charge injection at each handover, which static DC
-states would miss. ngspice's DC search loses the operating point of this
-circuit, so no point rests on a DC sweep.
+circuit, stopped after done) finds the code. With that code held, a settling
+transient gives the operating point at the first point of the sweep; each
+point then starts from the operating point of the one before, runs with the
+Q1 role rotating live every microsecond, settles for two rotation periods and
+reads two more. The period mean gives the box drift and the line change; the
+accuracy is the worst instant over the read periods, and the ripple (half
+the peak-to-peak over those periods, at the worst point) is printed beside
+it. The live periods hold the switches' charge injection at each handover,
+which static DC states would miss.
 """
 
 import argparse
@@ -41,8 +43,8 @@ def calibrate(run_dir, header, netlist):
     return int(round(values["cal_code"]))
 
 
-TEMPS = (-40, -15, 10, 27, 50, 75, 100, 125)
-SUPPLIES = (2.3, 2.6, 2.9, 3.3, 3.6)
+TEMPS = (-40, -10, 27, 60, 95, 125)
+SUPPLIES = (2.3, 2.9, 3.6)
 
 
 def main():
@@ -57,22 +59,24 @@ def main():
     print(f"code = {code}")
 
     axis = list(TEMPS) if args.sweep == "temp" else list(SUPPLIES)
-    output = []
+    first = {"temp": axis[0]} if args.sweep == "temp" else {"supply": axis[0]}
+    nodeset = heldop.settle(run_dir, header, netlist, code, heldop.analog_top(), **first)
+    means, extremes, ripples = [], [], []
     for index, value in enumerate(axis):
-        if args.sweep == "temp":
-            output.append(heldop.rotating_output(run_dir, f"point{index}", header,
-                                                 netlist, code, temp=value))
-        else:
-            output.append(heldop.rotating_output(run_dir, f"point{index}", header,
-                                                 netlist, code, supply=value))
-        print(f"point{index} = {output[-1] * 1e3:.4f}")
-    average = output
+        where = {"temp": value} if args.sweep == "temp" else {"supply": value}
+        mean, low, high, nodeset = heldop.rotating_point(run_dir, f"point{index}", header,
+                                                         netlist, code, nodeset, **where)
+        means.append(mean)
+        extremes += [low, high]
+        ripples.append((high - low) / 2)
+        print(f"point{index} = {mean * 1e3:.4f} (from {low * 1e3:.4f} to {high * 1e3:.4f})")
 
+    print(f"ripple_mv = {max(ripples) * 1e3:.4f}")
     if args.sweep == "temp":
-        print(f"err_pct = {measure.worst_error_pct(average):.4f}")
-        print(f"tc_ppm = {measure.box_drift_ppm(axis, average):.3f}")
+        print(f"err_pct = {measure.worst_error_pct(extremes):.4f}")
+        print(f"tc_ppm = {measure.box_drift_ppm(axis, means):.3f}")
     else:
-        print(f"dv_mv = {measure.line_change_mv(axis, average):.4f}")
+        print(f"dv_mv = {measure.line_change_mv(axis, means):.4f}")
 
 
 if __name__ == "__main__":

@@ -92,10 +92,20 @@ write settle.raw
 .end
 """
     run(deck, run_dir / "settle.sp")
-    return nodesets(run_dir / "settle.raw")
+    return nodesets(run_dir / "settle.raw", floating_nets(netlist))
 
 
-def nodesets(raw_path):
+def floating_nets(netlist):
+    """Nets that the extraction ties to ground through Rfloat alone."""
+    names = set()
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0].lower().startswith("rfloat") and fields[2] == "0":
+            names.add(fields[1].lower())
+    return names
+
+
+def nodesets(raw_path, floating=frozenset()):
     """.nodeset lines from the last point of an ASCII raw file."""
     if not raw_path.exists():
         fail(f"{raw_path} was not written")
@@ -115,6 +125,10 @@ def nodesets(raw_path):
     result = []
     for (_, _, name, kind), text in zip((v[:4] for v in variables), last):
         if kind != "voltage" or not name.startswith("v(") or "#" in name:
+            continue
+        # A nodeset on a net held by 1e15 ohm alone leaves the operating
+        # point NaN, so such nets start from the solver's own value.
+        if name[2:-1].split(".")[-1].lower() in floating:
             continue
         value = float(text.split()[-1])
         result.append(f".nodeset {name}={value:.7g}")
@@ -140,40 +154,60 @@ def figures(text, names):
         print(f"{name} = {found[name]:.6g}")
 
 
-ROTATE_RELEASE_US = 30
-ROTATE_STOP_US = 130
-ROTATE_PERIODS = 4
+ROTATE_SETTLE_PERIODS = 2
+ROTATE_PERIODS = 2
+ROTATE_START_US = 3
 
 
-def rotating_output(run_dir, name, header, netlist, code, temp=None, supply=None):
-    """Output averaged over whole DEM periods, the Q1 role rotating live."""
+def rotating_point(run_dir, name, header, netlist, code, nodeset, temp=None, supply=None,
+                   rotate=1):
+    """Output over whole DEM periods, the Q1 role rotating live from a settled start.
+
+    The point starts from the held operating point (DEM state 0, found from
+    the nodeset of the previous point), lets the loop and C_bg settle for two
+    rotation periods and then reads two more. Returns the period mean, the
+    lowest and highest instant, and the nodeset of this point's operating
+    point for the next one.
+    """
     level = "{vdd}" if supply is None else f"{supply}"
     temperature = f".temp {temp}" if temp is not None else ""
-    start = ROTATE_STOP_US - 9 * ROTATE_PERIODS
-    deck = f"""* held code, live rotation, averaged over whole periods
-{held_circuit(header, netlist, code, trel=f"{ROTATE_RELEASE_US}u",
-              supply=f"pwl(0 0 10u {level})", rotate=1)}
+    begin = ROTATE_START_US + 9 * ROTATE_SETTLE_PERIODS
+    stop = begin + 9 * ROTATE_PERIODS
+    deck = f"""* held code, live rotation from the held operating point
+{held_circuit(header, netlist, code, supply=level, rotate=rotate)}
 {temperature}
 {analog_top()}
+{nodeset}
 .option klu method=gear
 .control
 set num_threads=1
+{OPERATING_POINT}
+set filetype=ascii
+write {name}_op.raw
 save v(vref)
-tran 20n {ROTATE_STOP_US}u 0 100n
+tran 20n {stop}u 0 100n
 let vmean = -1
-meas tran vmean avg v(vref) from={start}u to={ROTATE_STOP_US}u
+let vlow = -1
+let vhigh = -1
+meas tran vmean avg v(vref) from={begin}u to={stop}u
+meas tran vlow min v(vref) from={begin}u to={stop}u
+meas tran vhigh max v(vref) from={begin}u to={stop}u
 echo "vmean = $&vmean"
+echo "vlow = $&vlow"
+echo "vhigh = $&vhigh"
 .endc
 .end
 """
     text = run(deck, run_dir / f"{name}.sp")
-    for line in text.splitlines():
-        if line.startswith("vmean = "):
-            value = float(line.split("=")[1])
-            if value < 0:
-                fail(f"no average in {name}")
-            return value
-    fail(f"no average in {name}")
+    values = {}
+    for key in ("vmean", "vlow", "vhigh"):
+        for line in text.splitlines():
+            if line.startswith(f"{key} = "):
+                values[key] = float(line.split("=")[1])
+        if values.get(key, -1) < 0:
+            fail(f"no {key} in {name}")
+    following = nodesets(run_dir / f"{name}_op.raw", floating_nets(netlist))
+    return values["vmean"], values["vlow"], values["vhigh"], following
 
 
 # From the .nodeset alone ngspice's operating point can still end in its
@@ -209,9 +243,13 @@ def calibration_deck(preamble, stop_us):
 {circuit}
 .control
 set num_threads=1
-save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xtop.xana.pg) v(vdda)
 tran 20n {stop_us}u 0 100n
 let n = length(time) - 1
+let cal_vsg = v(vdda)[n] - v(xtop.xana.pg)[n]
+let cal_end_us = time[n]*1e6
+echo "cal_vsg = $&cal_vsg"
+echo "cal_end_us = $&cal_end_us"
 let cal_done = v(done)[n]
 let cal_code = (v(code0)[n] gt 0.5) + 2*(v(code1)[n] gt 0.5) + 4*(v(code2)[n] gt 0.5) + 8*(v(code3)[n] gt 0.5) + 16*(v(code4)[n] gt 0.5) + 32*(v(code5)[n] gt 0.5)
 echo "cal_done = $&cal_done"
@@ -239,3 +277,4 @@ set num_threads=1
 """
     text = run(deck, run_dir / f"{name}.sp")
     figures(text, names + ["vref_op_mv"])
+    return text

@@ -41,7 +41,6 @@ vdb0  db0  0  pwl(0 {vdd} 160u {vdd} 160.01u 0 310u 0 310.01u {vdd} 460u {vdd} 4
 xdiode  pg  pg  vdda  vdda  sg13_hv_pmos w=8u l=8u ng=1
 idiode  pg  0   4u
 xcpg    pg  vdda  cap_cmim w=73u l=73u                      ; C_pg, 8 pF
-xrcal   pg  pg_cal  0  rppd w=2u l=526u b=0                 ; 68 kohm
 
 * -----------------------------------------------------------------------------
 * Inputs and core emulation
@@ -61,7 +60,7 @@ isink   vb  0  pwl(0 64.0089u 160u 64.0089u 160.01u 63.9911u 310u 63.9911u
 * Device under test
 * -----------------------------------------------------------------------------
 ccmp    ea_out  0  50f
-xea   vdda 0 va vb pg pg_cal ea_out trimp trimn cal calb irst irstb vref_ea
+xea   vdda 0 va vb pg ea_ref ea_out trimp trimn cal calb irst irstb vref_ea
 xdac  vdda 0 pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 vref_dac
 
 .option method=gear reltol=1e-4

@@ -148,6 +148,7 @@ def main():
         fail("loop gain is not positive at DC, so the feedback is not negative")
 
     # ---- figures ----
+    print(f"route_c_ff = {route['c_total_ff']:.6g}")
     print(f"r_series_ohm = {fit.r_series:.6g}")
     print(f"c_p1_ff = {fit.c_p1 * 1e15:.6g}")
     print(f"c_p2_ff = {fit.c_p2 * 1e15:.6g}")

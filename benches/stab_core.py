@@ -17,9 +17,9 @@ CODE = 31
 BLOCKS = """xcore vdda 0 pg va vb vq2 vbg
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vref_core
-xea   vdda 0 va vb pg_ea pg_cal ea_out trimp trimn cal calb irst irstb vref_ea
+xea   vdda 0 va vb pg_ea ea_ref ea_out trimp trimn cal calb irst irstb vref_ea
 xdac  vdda 0 pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 vref_dac
-xcmp  vdda 0 vddl ea_out pg_cal strobe cmp vref_cmp
+xcmp  vdda 0 vddl ea_out ea_ref strobe cmp vref_cmp
 xsu   vdda 0 vddl pg va vb vq2 cal calb irst irstb pg_cal ready vref_startup
 xbuf  vdda 0 pg vbg vout vout vref_buf
 xrt   vout vref 0 vref_route

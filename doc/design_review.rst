@@ -156,3 +156,95 @@ run stands in the current tree.
      - ``system`` release and settling.
      - calibration bias on while ``cal`` or ``irst``; ``system`` passes at
        tt and ss_cold
+
+2. Findings on the first cut
+============================
+
+The first cut on transistors was reviewed by reading its waveforms and
+netlists against the kit's model files; R16 to R23 came from that reading.
+The table has the same columns as the one above; the status column names the
+runs of this tree that cover each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+     - Status
+   * - R16
+     - Whole-circuit transients stop with "timestep too small" in an
+       npn13G2 unit a few ns after a clock edge; every solver setting only
+       moves the stops.
+     - blocks every corner row
+     - Circuit: every hv device kept at 20 um or shorter (longer ones drove
+       the node between two devices outside the rails in the kit's model),
+       the unit keepers removed (their model nodes rang at every step); one
+       solver setting in ``[spice] options`` (design note 7).
+     - ``system`` at tt, ss_cold and ff_hot at -40 and 125 C; ``make
+       cal-check``.
+     - see design note 7 and ``doc/cpu-times.md``
+   * - R17
+     - Each bit's reset shorted ``ea_out`` onto ``pg_cal``, the core's live
+       bias in calibration; the core current collapsed and a positive
+       offset never calibrated.
+     - blocks row 1
+     - ``ea_out`` resets to a diode copy of the ``pg`` level (``eref``) that
+       runs only in calibration; the comparator takes the level held at the
+       end of each reset (``ea_ref``).
+     - ``make cal-check`` at tt, ss_cold and ff_hot with 0, +1.3, +3.1,
+       -1.6, -2.6, +14 and -14 mV.
+     - 20 of 21 cases within one code; ff_hot at -14 mV stopped before
+       ``done`` (R16); ``doc/cal-check.md``
+   * - R18
+     - Completed, the drift and start-up runs would overrun CI's limit.
+     - blocks every landing
+     - Held points start from the operating point of the point before and
+       read two whole rotation periods after two of settling; six
+       temperatures, three supplies.
+     - ``drift``, ``line``; ``doc/cpu-times.md``.
+     - the CPU budget is not met; ``doc/cpu-times.md`` and
+       ``signoff/pending``
+   * - R19
+     - Rejection 25.8 dB at 100 kHz: ``pg`` follows VDDA to 3.5 % and M3
+       turns that into current.
+     - blocks row 4
+     - ``pg`` tracking (the core mirror's gates add 15 pF from ``pg`` to
+       VDDA), C_bg 40 pF at ``vbg``.
+     - ``psrr`` at three corners, with its node table.
+     - see ``signoff/pending``
+   * - R20
+     - Core mirror devices of 64 um2 give about 0.22 % per ratio against
+       the plan's 0.06 %.
+     - blocks row 1
+     - Each branch 1600 um2 (two 40u/20u devices in series).
+     - ``drift`` over the 12 seeds.
+     - sized; the 12-seed figure is in the last sign-off run
+   * - R21
+     - ``ready`` compares two copies of the same current, so at 125 C
+       calibration started while its bias still slewed.
+     - risks rows 1, 5
+     - The calibration bias OTA runs from a 4 uA tail (was 1 uA).
+     - ``system`` and ``startup`` at 125 C; ``make cal-check`` at ff_hot.
+     - bias faster; no settled-bias gate on ``ready`` yet
+   * - R22
+     - Benches averaged the rotation ripple away; row 1 holds at every
+       instant.
+     - blocks row 1
+     - ``drift`` reports the worst instant over the read periods and the
+       ripple beside it; C_bg 40 pF (pole near 28 kHz).
+     - ``drift``.
+     - bench and C_bg changed
+   * - R23
+     - Smaller repairs: ``noise`` gave no value, ``offset.sp`` drove its
+       controls from ideal sources and an ideal 50 fF load, reasons above
+       groups instead of beside devices, ``.ci/run`` installed no Debian
+       package.
+     - minor
+     - ``.ci/run`` installs missing tools from Debian; the other items are
+       listed in ``signoff/pending``.
+     - CI on a clean clone.
+     - partly mended

@@ -9,7 +9,7 @@ Usage: python3 spice/gen_rarray.py > spice/vref_rarray.spice
 
 UNIT_W = "1u"
 UNIT_L = "17.4u"
-DUMMIES = 4
+DUMMIES = 6
 
 # Strings: name, top node, bottom node, units, comment
 STRINGS = [
@@ -43,7 +43,7 @@ def main():
     for name, top, bottom, units, comment in STRINGS:
         out += ["", f"* {comment}"]
         out += string_lines(name, top, bottom, units)
-    out += ["", "* end dummies, shorted to vssa"]
+    out += ["", "* end dummies, one at each end of the three rows, shorted to vssa"]
     for k in range(DUMMIES):
         out.append(f"xdummy_{k} vssa vssa vssa rppd w={UNIT_W} l={UNIT_L} b=0")
     out += [".ends vref_rarray", ""]

@@ -19,13 +19,15 @@ xm8  ev   sd2    vdda vdda sg13_hv_pmos w=4u   l=0.4u  ng=1  $ mobility ratio
 * input sampling
 * The inputs are tracked while strobe is low and held on equal capacitors
 * during evaluation, so an unequal source impedance on inp and inn cannot turn
-* the common-mode kickback of the pair into a differential error.
+* the common-mode kickback of the pair into a differential error. In run the
+* tracked input is pg, so the capacitors return to vdda: returned to vssa
+* they held pg 3.4 % away from VDDA at 100 kHz and set the supply rejection.
 xm9  inp  sb     sp   vssa sg13_hv_nmos w=0.3u l=0.45u ng=1  $ minimum, little charge injection
 xm10 inp  strobe sp   vdda sg13_hv_pmos w=0.3u l=0.4u  ng=1  $ conducts near vdda at ff_hot
 xm11 inn  sb     sn   vssa sg13_hv_nmos w=0.3u l=0.45u ng=1  $ matches xm9
 xm12 inn  strobe sn   vdda sg13_hv_pmos w=0.3u l=0.4u  ng=1  $ matches xm10
-xcsp sp   vssa   cap_cmim w=36u l=36u                      $ 2 pF, pair kick about 0.1 V common mode
-xcsn sn   vssa   cap_cmim w=36u l=36u                      $ matches xcsp
+xcsp sp   vdda   cap_cmim w=36u l=36u                      $ 2 pF to vdda, so pg tracks vdda in run
+xcsn sn   vdda   cap_cmim w=36u l=36u                      $ matches xcsp
 
 * input pair and tail
 * The inputs sit near pg, 1.0 V above vssa at ss_cold, so the pair is NMOS.

@@ -9,11 +9,19 @@
 * ---------------------------------------------------------------------------
 * mirror, 4 uA a branch
 * ---------------------------------------------------------------------------
-* Long devices at about 0.5 V overdrive keep the M1/M2/M3 ratios tight; the
+* Each ratio error reaches the output through R2 and is never calibrated, so
+* each branch is sized for a ratio sigma of about 0.05 %: 1600 um2, 25 times
+* the 8u/8u unit of the other pg mirrors at the same W/L and Vsg. Each branch
+* is two 40u/20u devices in series, because the kit's hv models put the node
+* between two devices longer than about 30 um at several volts outside the
+* rails. Their gate capacitance, about 5 pF a branch, adds to C_pg. The
 * cascodes hold the three drains (va, vb, vbg) at equal source-drain voltage.
-xm1  m1d pg   vdda vdda sg13_hv_pmos w=8u l=8u ng=1
-xm2  m2d pg   vdda vdda sg13_hv_pmos w=8u l=8u ng=1
-xm3  m3d pg   vdda vdda sg13_hv_pmos w=8u l=8u ng=1
+xm1a m1s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4
+xm1b m1d pg   m1s  vdda sg13_hv_pmos w=40u l=20u ng=4
+xm2a m2s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4
+xm2b m2d pg   m2s  vdda sg13_hv_pmos w=40u l=20u ng=4
+xm3a m3s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4
+xm3b m3d pg   m3s  vdda sg13_hv_pmos w=40u l=20u ng=4
 xm1c va  pcas m1d  vdda sg13_hv_pmos w=8u l=2u ng=1
 xm2c vb  pcas m2d  vdda sg13_hv_pmos w=8u l=2u ng=1
 xm3c vbg pcas m3d  vdda sg13_hv_pmos w=8u l=2u ng=1
@@ -81,26 +89,33 @@ xsb8b b8 selb8 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
 * unit keepers
 * ---------------------------------------------------------------------------
 * While a unit changes sides, both its switch pairs are off for a few ns and
-* its collector and base float; at 125 C that stopped the transient with a
-* timestep error. A long, always-on NMOS (about 0.5 Mohm) keeps each unit
-* diode-connected. In steady state it carries only the collector switch drop
-* over 0.5 Mohm, a few nA into the base node, whose switch turns that into
-* microvolts.
-xkp0 c0 vdda b0 vssa sg13_hv_nmos w=0.45u l=100u ng=1
-xkp1 c1 vdda b1 vssa sg13_hv_nmos w=0.45u l=100u ng=1
-xkp2 c2 vdda b2 vssa sg13_hv_nmos w=0.45u l=100u ng=1
-xkp3 c3 vdda b3 vssa sg13_hv_nmos w=0.45u l=100u ng=1
-xkp4 c4 vdda b4 vssa sg13_hv_nmos w=0.45u l=100u ng=1
-xkp5 c5 vdda b5 vssa sg13_hv_nmos w=0.45u l=100u ng=1
-xkp6 c6 vdda b6 vssa sg13_hv_nmos w=0.45u l=100u ng=1
-xkp7 c7 vdda b7 vssa sg13_hv_nmos w=0.45u l=100u ng=1
-xkp8 c8 vdda b8 vssa sg13_hv_nmos w=0.45u l=100u ng=1
+* its collector and base float on their own junction capacitance. No keeper
+* is fitted: the always-on NMOS keepers of an earlier cut added internal
+* model nodes that rang at every time step and held the transient to ns steps.
 
 * ---------------------------------------------------------------------------
 * capacitors
 * ---------------------------------------------------------------------------
-* C_pg holds the mirrors' source-gate voltage against VDDA ripple. C_bg with
-* R2 filters the rotation ripple at vbg, outside the loop.
-xcpg pg  vdda cap_cmim w=72u l=72u
-xcbg vbg vssa cap_cmim w=80u l=80u
+* C_pg holds the mirrors' source-gate voltage against VDDA ripple; the 15 pF
+* of the core mirror's own gates adds to the 8 pF drawn here. C_bg with
+* R2 (about 140 kohm) filters the rotation ripple at vbg, outside the loop.
+* The rotation repeats every 9 us, so 40 pF (5.6 us) cuts its 111 kHz
+* fundamental about four times, to hold a 2 sigma ripple inside +-0.5 mV.
+xcpg  pg  vdda cap_cmim w=72u l=72u
+xcbg1 vbg vssa cap_cmim w=82u l=82u
+xcbg2 vbg vssa cap_cmim w=82u l=82u
+xcbg3 vbg vssa cap_cmim w=82u l=82u
+xcbg4 vbg vssa cap_cmim w=82u l=82u
+
+* ---------------------------------------------------------------------------
+* wire loads
+* ---------------------------------------------------------------------------
+* Estimated until the level is drawn: about 0.1 fF/um for a
+* minimum-width Metal1 or Metal2 line over field oxide, area and both fringes
+* ("SG13G2 Process Specification", section 2.17, Parasitic Capacitances), on
+* line lengths from the floor-plan estimate. They are cap_cmim sized to the
+* estimate (1.5 fF/um2).
+xwl_pcas   pcas    vssa  cap_cmim w=3.16u l=3.16u  ;  150 um, 15 fF, three cascode gates
+xwl_nbias  nbias   vssa  cap_cmim w=1.83u l=1.83u  ;   50 um, 5 fF
+
 .ends vref_core

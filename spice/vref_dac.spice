@@ -61,4 +61,20 @@ xsn1  trimn  d1   leg1  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
 xsp0  trimp  db0  leg0  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
 xsn0  trimn  d0   leg0  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
 
+* ---------------------------------------------------------------------------
+* wire loads
+* ---------------------------------------------------------------------------
+* Estimated until the level is drawn: about 0.1 fF/um for a minimum-width
+* Metal1 or Metal2 line over field oxide, area and both fringes ("SG13G2
+* Process Specification", section 2.17, Parasitic Capacitances), as cap_cmim
+* sized to the estimate (1.5 fF/um2). Each ladder node joins two or three
+* 8u/8u units, about 30 um of line (3 fF).
+xwl_feed1  feed1  vssa cap_cmim w=1.41u l=1.41u
+xwl_node0  node0  vssa cap_cmim w=1.41u l=1.41u
+xwl_node1  node1  vssa cap_cmim w=1.41u l=1.41u
+xwl_node2  node2  vssa cap_cmim w=1.41u l=1.41u
+xwl_node3  node3  vssa cap_cmim w=1.41u l=1.41u
+xwl_node4  node4  vssa cap_cmim w=1.41u l=1.41u
+xwl_node5  node5  vssa cap_cmim w=1.41u l=1.41u
+
 .ends vref_dac

@@ -2,7 +2,7 @@
 * vref_ea.spice    two-stage Miller error amplifier, split compensation
 * =============================================================================
 
-.subckt vref_ea vdda vssa va vb pg pg_cal ea_out trimp trimn cal calb irst
+.subckt vref_ea vdda vssa va vb pg ea_ref ea_out trimp trimn cal calb irst
 + irstb
 
 * -----------------------------------------------------------------------------
@@ -100,15 +100,47 @@ xrst_p   xrst  dp    vssa  vssa  sg13_hv_nmos w=8u l=16u ng=2  ; 2/8 of dp side
 xrst_d   xrst  xrst  vdda  vdda  sg13_hv_pmos w=16u l=1u ng=4  ; four short units
 
 * -----------------------------------------------------------------------------
+* Reset level and comparator reference
+* -----------------------------------------------------------------------------
+* ea_out resets to eref, a diode copy of the pg level that runs only in
+* calibration. A reset onto the core's own bias node dumped the integrated
+* charge of ea_out into pg at every bit and collapsed the core current.
+* The output stage still pulls eref by up to 0.1 V during the reset, so the
+* comparator takes ea_ref, the level held at the end of the reset, rather
+* than eref itself; the integration then starts from exactly its reference.
+xref_en  ren    calb   vdda   vdda  sg13_hv_pmos w=2u l=0.45u ng=1  ; calibration only
+xref_p   rmir   pg     ren    vdda  sg13_hv_pmos w=2u l=8u ng=1     ; 1/4 of a core unit, 1 uA
+xref_n1  rmir   rmir   vssa   vssa  sg13_hv_nmos w=2u l=8u ng=1
+xref_n2  eref   rmir   vssa   vssa  sg13_hv_nmos w=2u l=8u ng=1
+xref_d   eref   eref   vdda   vdda  sg13_hv_pmos w=2u l=8u ng=1     ; pg level at 1 uA
+xref_c   eref   vssa   cap_cmim w=12.9u l=12.9u                      ; 0.25 pF
+xhold_n  ea_ref irst   eref   vssa  sg13_hv_nmos w=1u l=0.5u ng=1   ; follows eref in reset
+xhold_p  ea_ref irstb  eref   vdda  sg13_hv_pmos w=2u l=0.5u ng=1
+xhold_c  ea_ref vssa   cap_cmim w=18.3u l=18.3u                      ; 0.5 pF beside the comparator's 2 pF
+
+* -----------------------------------------------------------------------------
 * Output and reset switches
 * -----------------------------------------------------------------------------
 * Transmission gates because pg runs from 0.95 V (ss_cold) to 2.5 V (ff_hot).
 xsw_on   ea_out  calb   pg      vssa  sg13_hv_nmos w=1u l=0.5u ng=1  ; run
 xsw_op   ea_out  cal    pg      vdda  sg13_hv_pmos w=2u l=0.5u ng=1  ; run
-xrst_on  ea_out  irst   pg_cal  vssa  sg13_hv_nmos w=1u l=0.5u ng=1  ; reset
-xrst_op  ea_out  irstb  pg_cal  vdda  sg13_hv_pmos w=2u l=0.5u ng=1  ; reset
+xrst_on  ea_out  irst   eref    vssa  sg13_hv_nmos w=1u l=0.5u ng=1  ; reset
+xrst_op  ea_out  irstb  eref    vdda  sg13_hv_pmos w=2u l=0.5u ng=1  ; reset
 
 * x sits near vdda, so a PMOS alone resets it.
 xrst_x   x  irstb  xrst  vdda  sg13_hv_pmos w=1u l=0.5u ng=1        ; reset
+
+* ---------------------------------------------------------------------------
+* wire loads
+* ---------------------------------------------------------------------------
+* Estimated until the level is drawn: about 0.1 fF/um for a
+* minimum-width Metal1 or Metal2 line over field oxide, area and both fringes
+* ("SG13G2 Process Specification", section 2.17, Parasitic Capacitances), on
+* line lengths from the floor-plan estimate. They are cap_cmim sized to the
+* estimate (1.5 fF/um2).
+xwl_x      x       vssa  cap_cmim w=1.63u l=1.63u  ;   40 um, 4 fF
+xwl_ccrun  ccrun   vssa  cap_cmim w=2.31u l=2.31u  ;   80 um, 8 fF, run capacitor bank
+xwl_dn     dn      vssa  cap_cmim w=2.00u l=2.00u  ;   60 um, 6 fF
+xwl_dp     dp      vssa  cap_cmim w=2.00u l=2.00u  ;   60 um, 6 fF
 
 .ends vref_ea

@@ -30,5 +30,6 @@ xq8 c8 b8 vssa vssa npn13G2 Nx=1 selft=0
 * The ring's 16 units are drawn with every terminal on vssa and are left out
 * here: LVS drops shorted dummies, and a zero-biased npn13G2 instance stops
 * ngspice's DC operating point (singular internal nodes, NaN in the thermal
-* node), which every AC and DC bench needs.
+* node). The extracted netlist keeps them, with the kit's default selft=1 on
+* them and on the units.
 .ends vref_qarray

@@ -8,7 +8,8 @@
 * core current sense, about 0.14 uA
 * ---------------------------------------------------------------------------
 * 1/32 of a mirror unit; it sets the ready detector's threshold.
-xms1 nsen pg   vdda vdda sg13_hv_pmos w=1u l=32u ng=1
+xms1a nss  pg   vdda vdda sg13_hv_pmos w=1u l=16u ng=1
+xms1b nsen pg   nss  vdda sg13_hv_pmos w=1u l=16u ng=1
 xmsn1 nsen nsen vssa vssa sg13_hv_nmos w=1u l=8u ng=1
 
 * ---------------------------------------------------------------------------
@@ -16,7 +17,9 @@ xmsn1 nsen nsen vssa vssa sg13_hv_nmos w=1u l=8u ng=1
 * ---------------------------------------------------------------------------
 * The core has two states besides its operating point: no current at all, and
 * a low-current state where both npn sides are off, va = vb = I*R1 and the
-* loop has no gain. The kick node is lifted by the mpu chain (about 85 nA)
+* loop has no gain. The kick node is lifted by the mpu chain (about 85 nA,
+* 500 um of channel in 20 um devices, because the kit's hv models put the
+* node between two devices longer than about 30 um far outside the rails)
 * and released only by qs, two npn units whose base sits on vq2 (the eight Q2
 * units' node), so the kick stays on until Q2 carries about a quarter of its
 * current. Self-heating is off, as in the core's units. Their base current
@@ -25,11 +28,31 @@ xmsn1 nsen nsen vssa vssa sg13_hv_nmos w=1u l=8u ng=1
 * leaves VDDA within a few us although C_pg and the amplifier's run capacitor
 * (about 32 pF together) sit on it in calibration. A 1u/4u kick stopped the
 * transient (npn13G2 timestep) at 125 C; 1u/60u was too slow at 125 C.
-xmpu1 pu1  vssa  vdda vdda sg13_hv_pmos w=0.45u l=100u ng=1
-xmpu2 pu2  vssa  pu1  vdda sg13_hv_pmos w=0.45u l=100u ng=1
-xmpu3 pu3  vssa  pu2  vdda sg13_hv_pmos w=0.45u l=100u ng=1
-xmpu4 pu4  vssa  pu3  vdda sg13_hv_pmos w=0.45u l=100u ng=1
-xmpu5 kick vssa  pu4  vdda sg13_hv_pmos w=0.45u l=100u ng=1
+xmpu01 pu1   vssa  vdda  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu02 pu2   vssa  pu1   vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu03 pu3   vssa  pu2   vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu04 pu4   vssa  pu3   vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu05 pu5   vssa  pu4   vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu06 pu6   vssa  pu5   vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu07 pu7   vssa  pu6   vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu08 pu8   vssa  pu7   vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu09 pu9   vssa  pu8   vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu10 pu10  vssa  pu9   vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu11 pu11  vssa  pu10  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu12 pu12  vssa  pu11  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu13 pu13  vssa  pu12  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu14 pu14  vssa  pu13  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu15 pu15  vssa  pu14  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu16 pu16  vssa  pu15  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu17 pu17  vssa  pu16  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu18 pu18  vssa  pu17  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu19 pu19  vssa  pu18  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu20 pu20  vssa  pu19  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu21 pu21  vssa  pu20  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu22 pu22  vssa  pu21  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu23 pu23  vssa  pu22  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu24 pu24  vssa  pu23  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu25 kick  vssa  pu24  vdda sg13_hv_pmos w=0.45u l=20u ng=1
 xqs1  kick vq2   vssa vssa npn13G2 Nx=1 selft=0
 xqs2  kick vq2   vssa vssa npn13G2 Nx=1 selft=0
 xmk   pg   kick  vssa vssa sg13_hv_nmos w=1u l=10u ng=1
@@ -37,22 +60,24 @@ xmk   pg   kick  vssa vssa sg13_hv_nmos w=1u l=10u ng=1
 * ---------------------------------------------------------------------------
 * calibration bias, on while cal or irst is asserted
 * ---------------------------------------------------------------------------
-* A low-power symmetric OTA closes the core loop on pg_cal while the error
-* amplifier is busy with its own offset. Its output mirror sits on vdda,
-* because pg must reach VDDA - 1.2 V, above the input pair's source node. Its
-* few-mV offset moves the core current by about 1 %, well inside the +-25 %
-* allowed at release.
-xmten1 ten  calb  vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-xmten2 ten  irstb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-xmtail tail pg    ten  vdda sg13_hv_pmos w=2u l=8u ng=1
-xmpa   na   vb    tail vdda sg13_hv_pmos w=4u l=2u ng=1
-xmpb   nb   va    tail vdda sg13_hv_pmos w=4u l=2u ng=1
-xmna1  na   na    vssa vssa sg13_hv_nmos w=2u l=4u ng=1
-xmna2  pg_cal na  vssa vssa sg13_hv_nmos w=2u l=4u ng=1
-xmnb1  nb   nb    vssa vssa sg13_hv_nmos w=2u l=4u ng=1
-xmnb2  pd   nb    vssa vssa sg13_hv_nmos w=2u l=4u ng=1
-xmpd1  pd   pd    vdda vdda sg13_hv_pmos w=2u l=4u ng=1
-xmpd2  pg_cal pd  vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+* A symmetric OTA closes the core loop on pg_cal while the error amplifier
+* is busy with its own offset. Its output mirror sits on vdda, because pg
+* must reach VDDA - 1.2 V, above the input pair's source node. Its few-mV
+* offset moves the core current by about 1 %, well inside the +-25 % allowed
+* at release. The tail is one core unit (4 uA): pg carries about 40 pF in
+* calibration (mirror gates, C_pg, the run capacitor), and a 1 uA tail took
+* about 90 us to settle it at 125 C, after the first bits had started.
+xmten1 ten  calb  vdda vdda sg13_hv_pmos w=8u l=0.45u ng=1       ; enable
+xmten2 ten  irstb vdda vdda sg13_hv_pmos w=8u l=0.45u ng=1       ; enable
+xmtail tail pg    ten  vdda sg13_hv_pmos w=8u l=8u ng=1          ; core unit, 4 uA
+xmpa   na   vb    tail vdda sg13_hv_pmos w=16u l=2u ng=2         ; near weak inversion
+xmpb   nb   va    tail vdda sg13_hv_pmos w=16u l=2u ng=2         ; matches xmpa
+xmna1  na   na    vssa vssa sg13_hv_nmos w=8u l=4u ng=1          ; 2 uA diode
+xmna2  pg_cal na  vssa vssa sg13_hv_nmos w=8u l=4u ng=1          ; sinks from pg_cal
+xmnb1  nb   nb    vssa vssa sg13_hv_nmos w=8u l=4u ng=1          ; 2 uA diode
+xmnb2  pd   nb    vssa vssa sg13_hv_nmos w=8u l=4u ng=1          ; to the vdda mirror
+xmpd1  pd   pd    vdda vdda sg13_hv_pmos w=8u l=4u ng=1          ; vdda mirror
+xmpd2  pg_cal pd  vdda vdda sg13_hv_pmos w=8u l=4u ng=1          ; sources into pg_cal
 
 * pg_cal to pg, closed while cal or irst is asserted
 xsw1 pg_cal cal   pg vssa sg13_hv_nmos w=2u l=0.45u ng=1
@@ -68,7 +93,8 @@ xsw4 pg_cal irstb pg vdda sg13_hv_pmos w=2u l=0.45u ng=1
 * threshold current before ready rises; so ready stays low while VDDA is too
 * low for the amplifier, the DAC and the comparator. While the kick is on,
 * mrk holds ready low as well.
-xmr1  rt  pg   vdda vdda sg13_hv_pmos w=1u l=32u ng=1
+xmr1a rts pg   vdda vdda sg13_hv_pmos w=1u l=16u ng=1
+xmr1b rt  pg   rts  vdda sg13_hv_pmos w=1u l=16u ng=1
 xmr2  rz  va   rt   vdda sg13_hv_pmos w=0.45u l=8u ng=1
 xmsn3 rz  nsen vssa vssa sg13_hv_nmos w=1u l=16u ng=1
 xmrk  rz  kick vssa vssa sg13_hv_nmos w=1u l=1u ng=1
@@ -78,4 +104,16 @@ xmd1p rzb rz vddl vddl sg13_hv_pmos w=1u l=0.45u ng=1
 xmd1n rzb rz vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xmd2p ready rzb vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
 xmd2n ready rzb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---------------------------------------------------------------------------
+* wire loads
+* ---------------------------------------------------------------------------
+* Estimated until the level is drawn: about 0.1 fF/um for a
+* minimum-width Metal1 or Metal2 line over field oxide, area and both fringes
+* ("SG13G2 Process Specification", section 2.17, Parasitic Capacitances), on
+* line lengths from the floor-plan estimate. They are cap_cmim sized to the
+* estimate (1.5 fF/um2).
+xwl_kick   kick    vssa  cap_cmim w=1.63u l=1.63u  ;   40 um, 4 fF
+xwl_rz     rz      vssa  cap_cmim w=1.41u l=1.41u  ;   30 um, 3 fF
+
 .ends vref_startup

@@ -84,4 +84,66 @@ xana vdda vddl vss vref ready cmp strobe cal calb irst irstb
 + d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vref_analog
+* ---------------------------------------------------------------------------
+* wire loads
+* ---------------------------------------------------------------------------
+* Estimated until the level is drawn: about 0.1 fF/um for a minimum-width
+* Metal1 or Metal2 line over field oxide, area and both fringes ("SG13G2
+* Process Specification", section 2.17, Parasitic Capacitances), as cap_cmim
+* sized to the estimate (1.5 fF/um2). The VDDL lines from the controller's
+* buffers to the up-shifters are taken as 50 um (5 fF) and the VDDA lines from
+* the up-shifters to the switch gates as 100 um (10 fF).
+xwl_code0     code0     vss cap_cmim w=1.83u l=1.83u
+xwl_code1     code1     vss cap_cmim w=1.83u l=1.83u
+xwl_code2     code2     vss cap_cmim w=1.83u l=1.83u
+xwl_code3     code3     vss cap_cmim w=1.83u l=1.83u
+xwl_code4     code4     vss cap_cmim w=1.83u l=1.83u
+xwl_code5     code5     vss cap_cmim w=1.83u l=1.83u
+xwl_cal_l     cal_l     vss cap_cmim w=1.83u l=1.83u
+xwl_irst_l    irst_l    vss cap_cmim w=1.83u l=1.83u
+xwl_strobe_l  strobe_l  vss cap_cmim w=1.83u l=1.83u
+xwl_sel0_l    sel0_l    vss cap_cmim w=1.83u l=1.83u
+xwl_sel1_l    sel1_l    vss cap_cmim w=1.83u l=1.83u
+xwl_sel2_l    sel2_l    vss cap_cmim w=1.83u l=1.83u
+xwl_sel3_l    sel3_l    vss cap_cmim w=1.83u l=1.83u
+xwl_sel4_l    sel4_l    vss cap_cmim w=1.83u l=1.83u
+xwl_sel5_l    sel5_l    vss cap_cmim w=1.83u l=1.83u
+xwl_sel6_l    sel6_l    vss cap_cmim w=1.83u l=1.83u
+xwl_sel7_l    sel7_l    vss cap_cmim w=1.83u l=1.83u
+xwl_sel8_l    sel8_l    vss cap_cmim w=1.83u l=1.83u
+xwl_d0        d0        vss cap_cmim w=2.58u l=2.58u
+xwl_d1        d1        vss cap_cmim w=2.58u l=2.58u
+xwl_d2        d2        vss cap_cmim w=2.58u l=2.58u
+xwl_d3        d3        vss cap_cmim w=2.58u l=2.58u
+xwl_d4        d4        vss cap_cmim w=2.58u l=2.58u
+xwl_d5        d5        vss cap_cmim w=2.58u l=2.58u
+xwl_db0       db0       vss cap_cmim w=2.58u l=2.58u
+xwl_db1       db1       vss cap_cmim w=2.58u l=2.58u
+xwl_db2       db2       vss cap_cmim w=2.58u l=2.58u
+xwl_db3       db3       vss cap_cmim w=2.58u l=2.58u
+xwl_db4       db4       vss cap_cmim w=2.58u l=2.58u
+xwl_db5       db5       vss cap_cmim w=2.58u l=2.58u
+xwl_cal       cal       vss cap_cmim w=2.58u l=2.58u
+xwl_calb      calb      vss cap_cmim w=2.58u l=2.58u
+xwl_irst      irst      vss cap_cmim w=2.58u l=2.58u
+xwl_irstb     irstb     vss cap_cmim w=2.58u l=2.58u
+xwl_strobe    strobe    vss cap_cmim w=2.58u l=2.58u
+xwl_sel0      sel0      vss cap_cmim w=2.58u l=2.58u
+xwl_sel1      sel1      vss cap_cmim w=2.58u l=2.58u
+xwl_sel2      sel2      vss cap_cmim w=2.58u l=2.58u
+xwl_sel3      sel3      vss cap_cmim w=2.58u l=2.58u
+xwl_sel4      sel4      vss cap_cmim w=2.58u l=2.58u
+xwl_sel5      sel5      vss cap_cmim w=2.58u l=2.58u
+xwl_sel6      sel6      vss cap_cmim w=2.58u l=2.58u
+xwl_sel7      sel7      vss cap_cmim w=2.58u l=2.58u
+xwl_sel8      sel8      vss cap_cmim w=2.58u l=2.58u
+xwl_selb0     selb0     vss cap_cmim w=2.58u l=2.58u
+xwl_selb1     selb1     vss cap_cmim w=2.58u l=2.58u
+xwl_selb2     selb2     vss cap_cmim w=2.58u l=2.58u
+xwl_selb3     selb3     vss cap_cmim w=2.58u l=2.58u
+xwl_selb4     selb4     vss cap_cmim w=2.58u l=2.58u
+xwl_selb5     selb5     vss cap_cmim w=2.58u l=2.58u
+xwl_selb6     selb6     vss cap_cmim w=2.58u l=2.58u
+xwl_selb7     selb7     vss cap_cmim w=2.58u l=2.58u
+xwl_selb8     selb8     vss cap_cmim w=2.58u l=2.58u
 .ends vref_top

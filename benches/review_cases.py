@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+# =============================================================================
+# review_cases.py  Whole-circuit cases of the design review
+# =============================================================================
+"""Runs the design review's whole-circuit cases on the schematic and writes
+doc/review-cases.md. They are too long for CI and run from `make review`.
+
+  r1   drift at tt with the rotation stopped in state 0, beside live rotation
+  r2   code found at -40 C, output read at 125 C, beside the code found at 125 C
+  r6   system at tt with the amplifier's run capacitor ten times larger
+  r13  startup (1 ms ramp) at tt with +12 mV planted at the amplifier's input
+
+Usage: python3 benches/review_cases.py [r1 r2 r6 r13] [--jobs N]
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import cal_check
+import heldop
+
+sys.path.insert(0, str(heldop.ROOT))
+from numbat_vref import measure  # noqa: E402
+
+ROOT = heldop.ROOT
+WORK = ROOT / "build" / "review"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+TEMPS = (-40, 27, 125)
+PLANTED_MV = 12.0
+
+
+def leaves(work, pair=None):
+    """Header-free include lines of the leaf cells, the pair optionally replaced."""
+    lines = []
+    for name in cal_check.LEAVES + ("vref_pair",):
+        path = ROOT / "spice" / f"{name}.spice"
+        if name == "vref_pair" and pair is not None:
+            path = pair
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+def whole_deck(bench, corner, work, pair=None, ea=None, temp=None):
+    text = (ROOT / "benches" / bench).read_text()
+    text = text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", PDK_ROOT)
+    if ea is not None:
+        text = text.replace(str(ROOT / "spice" / "vref_ea.spice"), str(ea))
+    title, body = text.split("\n", 1)
+    header = cal_check.header(corner)
+    if temp is not None:
+        header = re.sub(r"^\.temp .*$", f".temp {temp}", header, flags=re.MULTILINE)
+    return f"{title}\n{header}\n{leaves(work, pair)}\n{body}"
+
+
+def ngspice(deck, path):
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True,
+                            text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    path.with_suffix(".log").write_text(result.stdout + result.stderr)
+    return result.returncode, result.stdout
+
+
+def figures(text, names):
+    values = {}
+    for name in names:
+        match = re.search(rf"^{name} = (\S+)", text, re.MULTILINE)
+        values[name] = float(match.group(1)) if match else None
+    return values
+
+
+def case_r6(work):
+    ea = work / "vref_ea_big_cc.spice"
+    text = (ROOT / "spice" / "vref_ea.spice").read_text()
+    if text.count("w=63u l=63u") != 4:
+        sys.exit("review_cases: the four run capacitors of vref_ea were not found")
+    ea.write_text(text.replace("w=63u l=63u", "w=199u l=199u"))
+    code, out = ngspice(whole_deck("system.sp", "tt", work, ea=ea), work / "r6_system.sp")
+    values = figures(out, ["vref_mv", "t_settle_us", "t_done_us", "code"])
+    if code != 0 or values["vref_mv"] is None:
+        return [("r6", "system at tt, run capacitor 240 pF (ten times)", "run failed, see build/review/r6_system.log")]
+    return [("r6", "system at tt, run capacitor 240 pF (ten times)",
+             f"{values['vref_mv']:.2f} mV, settled at {values['t_settle_us']:.1f} us, "
+             f"done at {values['t_done_us']:.1f} us, code {values['code']:.0f}")]
+
+
+def case_r13(work):
+    pair = work / "pair_planted.spice"
+    pair.write_text(cal_check.forced_pair(PLANTED_MV))
+    code, out = ngspice(whole_deck("startup.sp", "tt", work, pair=pair), work / "r13_startup.sp")
+    values = figures(out, ["vref_mv", "t_done_us"])
+    if code != 0 or values["vref_mv"] is None:
+        return [("r13", f"startup at tt, 1 ms ramp, +{PLANTED_MV:.0f} mV planted", "run failed, see build/review/r13_startup.log")]
+    return [("r13", f"startup at tt, 1 ms ramp, +{PLANTED_MV:.0f} mV planted",
+             f"{values['vref_mv']:.2f} mV, done at {values['t_done_us']:.1f} us")]
+
+
+def held_files(work, corner, temp=None):
+    header = work / f"header_{corner}.spice"
+    text = cal_check.header(corner)
+    if temp is not None:
+        text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.MULTILINE)
+        header = work / f"header_{corner}_{temp}.spice"
+    header.write_text(text)
+    netlist = work / "leaves.spice"
+    netlist.write_text(leaves(work) + "\n")
+    return header, netlist
+
+
+def calibrate(work, name, header, netlist):
+    deck = heldop.calibration_deck(f".include {header}\n.include {netlist}", 175)
+    code, out = ngspice(deck, work / f"{name}.sp")
+    values = figures(out, ["cal_done", "cal_code"])
+    if code != 0 or not values["cal_done"] or values["cal_done"] < 0.5:
+        return None
+    return int(round(values["cal_code"]))
+
+
+def case_r2(work):
+    run = work / "r2"
+    run.mkdir(exist_ok=True)
+    (run / ".spiceinit").write_text((work / ".spiceinit").read_text())
+    cold_header, netlist = held_files(run, "tt", -40)
+    hot_header, _ = held_files(run, "tt", 125)
+    cold = calibrate(run, "cal_cold", cold_header, netlist)
+    hot = calibrate(run, "cal_hot", hot_header, netlist)
+    if cold is None or hot is None:
+        return [("r2", "code found at -40 C, read at 125 C", "calibration failed, see build/review/r2")]
+    rows = []
+    for label, code in (("code found at -40 C", cold), ("code found at 125 C", hot)):
+        nodeset = heldop.settle(run, str(hot_header), str(netlist), code, heldop.analog_top())
+        mean, low, high, _ = heldop.rotating_point(run, f"hot_{code}", str(hot_header),
+                                                   str(netlist), code, nodeset)
+        rows.append(("r2", f"tt, output at 125 C, {label} ({code})",
+                     f"{mean * 1e3:.2f} mV (from {low * 1e3:.2f} to {high * 1e3:.2f})"))
+    return rows
+
+
+def case_r1(work):
+    run = work / "r1"
+    run.mkdir(exist_ok=True)
+    (run / ".spiceinit").write_text((work / ".spiceinit").read_text())
+    header, netlist = held_files(run, "tt")
+    code = calibrate(run, "cal", header, netlist)
+    if code is None:
+        return [("r1", "drift at tt, rotation stopped", "calibration failed, see build/review/r1")]
+    rows = []
+    for rotate, label in ((1, "rotating"), (0, "stopped in state 0")):
+        nodeset = heldop.settle(run, str(header), str(netlist), code, heldop.analog_top(),
+                                temp=TEMPS[0])
+        means = []
+        for temp in TEMPS:
+            mean, _, _, nodeset = heldop.rotating_point(run, f"r{rotate}_{temp}", str(header),
+                                                        str(netlist), code, nodeset, temp=temp,
+                                                        rotate=rotate)
+            means.append(mean)
+        rows.append(("r1", f"drift at tt, code {code}, {label}",
+                     f"worst error {measure.worst_error_pct(means):.3f} %, "
+                     f"box drift {measure.box_drift_ppm(TEMPS, means):.1f} ppm/C, "
+                     + ", ".join(f"{t} C {m * 1e3:.2f} mV" for t, m in zip(TEMPS, means))))
+    return rows
+
+
+CASES = {"r1": case_r1, "r2": case_r2, "r6": case_r6, "r13": case_r13}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("cases", nargs="*", default=list(CASES), choices=list(CASES))
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+    WORK.mkdir(parents=True, exist_ok=True)
+    spiceinit = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (WORK / ".spiceinit").write_text(spiceinit.read_text())
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda name: CASES[name](WORK), args.cases))
+
+    lines = ["# numbat-vref design review cases", "",
+             "The cases below come from `make review` (benches/review_cases.py): whole-circuit",
+             "runs of the schematic at tt with the controller, outside CI. Cases not listed",
+             "were not run in this record.", "",
+             "| case | run | result |", "|---|---|---|"]
+    for rows in results:
+        for case, run, result in rows:
+            lines.append(f"| {case} | {run} | {result} |")
+    lines.append("")
+    (ROOT / "doc" / "review-cases.md").write_text("\n".join(lines))
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

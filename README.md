@@ -33,31 +33,23 @@ clock (dynamic element matching), because the kit gives each npn instance a
 
 ## 2. Results
 
-The figures below are from the schematic (no layout is drawn yet), from the
-second whole `signoff run signoff/vref.toml` of this tree unless the row says
-otherwise. Rows that are not met, or not yet measured at every corner, are
-listed with their reasons in `signoff/pending`.
+The figures below come from `signoff sim signoff/vref.toml system` runs of
+this tree with the extracted `vref_qarray`, `vref_rarray`, `vref_pair` and
+`vref_route` and the other blocks as schematic, with the solver setting
+before `rshunt=1e12` was chosen and before the unit keepers were removed and
+the comparator's sampling capacitors moved to vdda (design notes 7, 21 and
+23). Rows that are not met, or not yet measured at every corner, are listed
+with their reasons in `signoff/pending`.
 
-| row | figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| function (`system`) | output after calibration | 591 to 609 mV | 601.8 mV, code 31 | 602.7 mV, code 31 | run stops (timestep) |
-| 5, settling (`system`) | from ramp start to within 6 mV | 200 us | 148.5 us | 152.6 us | run stops |
-| 7, supply current (`system`) | from VDDA after calibration | 60 uA | 44.1 uA | 40.4 uA | - |
-| 3, line (`line`) | change from 2.3 to 3.6 V, live DEM | 2 mV | 1.04 mV | 0.15 mV | run stops |
-| 4, rejection (`psrr`) | VDDA to vref at 100 kHz | 30 dB | 25.8 dB | 25.8 dB | operating point fails |
-| 6, buffer margin (`stab_buf`) | into the route's pi load and 2 pF | 55 deg | 67.5 deg | 69.4 deg | 65.4 deg |
-| core loop (`stab_core`) | phase margin after release | 55 deg | 83.0 deg at 11.2 kHz (1) | see pending | see pending |
-| offset (`offset`) | amplifier offset before calibration, 12 seeds | reported | -1.99 to +3.04 mV | - | - |
-| 1, 2 (`drift`) | accuracy and box drift, live DEM | 1.5 %, 75 ppm/C | see pending | see pending | see pending |
-| start-up (`startup`) | output after a 1 ms ramp, -40 / 125 C | 591 to 609 mV | run stops at 670.5 / 982.5 us | 602.7 / 605.6 mV | run stops at 714.5 / 1036.5 us |
+| row | figure | limit | tt 27 C | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C |
+|---|---|---|---|---|---|---|
+| function (`system`) | output after calibration | 591 to 609 mV | 602.6 mV | run stops at 50.5 us / 602.7 mV | 603.9 / 607.8 mV | 599.6 mV / run stops at 153.5 us |
+| 5, settling (`system`) | from ramp start to within 6 mV | 200 us | 55.7 us | - / 74.1 us | 69.3 / 104.8 us | 140.0 us / - |
+| 6, buffer margin (`stab_buf`) | into the extracted route and 2 pF | 55 deg | 67.6 deg | | 69.4 deg (ss_cold) | 65.6 deg (ff_hot) |
 
-(1) `python3 benches/stab_core.py` run by hand with the sign-off header and
-netlist of that run, after a fix to the bench's plot names; the sign-off run
-itself read no value at tt.
-
-The `system` run at tt took 525 s of CPU time (8.8 CPU-minutes, against a plan
-of 5); `doc/cpu-times.md` has every bench. `make cal-check` results are in
-`doc/cal-check.md`.
+The buffer margins come from `signoff sim ... stab_buf` runs with the
+extracted route. `doc/cpu-times.md` has the CPU time of each bench and
+`doc/cal-check.md` the calibration check.
 
 ## 3. Use
 
@@ -66,14 +58,18 @@ The two set-up commands are:
 | command | what it does |
 |---|---|
 | `make sim` | builds the controller and runs the `system` bench at tt: output, settling time, supply current and final code |
-| `make test` | builds, runs pytest, runs `signoff run signoff/vref.toml` whole and prints `signoff/pending` |
+| `make test` | builds the controller and the drawn leaves, runs the project's own layout rules and pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
 `make cal-check` runs the calibration bench with forced amplifier offsets and
-records its result in `doc/cal-check.md`.
+records its result in `doc/cal-check.md`. `make review` runs the whole-circuit
+cases of the design review into `doc/review-cases.md`. `make layout` builds
+the GDS of the drawn leaves from `layout/`, `make rules` measures LU.b and the
+wide-metal spacings on them, and `make plots` renders the pictures in
+`doc/`.
 
 The project needs `signoff`, the sign-off command installed on the machine,
-together with ngspice (with d_cosim and the Icarus shim), Icarus Verilog and
-the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the
+together with ngspice (with d_cosim and the Icarus shim), Icarus Verilog,
+KLayout with its Python module and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending` with its reason.
 
@@ -82,9 +78,10 @@ failing item is listed in `signoff/pending` with its reason.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a file; `vref_rarray.spice` is typed out by `gen_rarray.py` |
+| `layout/` | KLayout scripts of the drawn leaves (`vref_qarray`, `vref_rarray`, `vref_pair`, `vref_route`), the project's own rule script and the picture script |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice decks and command benches named in `signoff/vref.toml` |
 | `numbat_vref/` | pi-model reduction of the route, curve figures |
-| `tests/` | pytest tests; `cases/` holds the project's own inputs |
+| `tests/` | pytest tests; `cases/` holds the project's own inputs, `faults/` the planted faults |
 | `signoff/` | configuration, the copy of the locked limits, `pending` |
-| `doc/` | design review table, design notes, bench CPU times |
+| `doc/` | design review table, design notes, bench CPU times, calibration check, layout pictures |

@@ -1,26 +1,39 @@
 # numbat-vref bench CPU times
 
-The CPU times below were sampled every 5 s from the ngspice processes of the
-second whole `signoff run signoff/vref.toml` of the schematic, with eight runs
-sharing the 8-core machine, so they are lower bounds to 5 s and include the
-slowdown of a loaded machine. The plan's CI budget is given beside each bench.
+## 1. Whole-circuit runs
 
-| bench | run at tt | CPU time | plan budget | note |
+The figures below are user CPU times of `signoff sim signoff/vref.toml system`
+runs of this tree, each measured with `/usr/bin/time` around the command,
+seven runs at a time beside other jobs on the 8-core machine. The `system`
+run is 320 us of the whole circuit with its controller and the extracted
+`vref_qarray`, `vref_rarray`, `vref_pair` and `vref_route`.
+
+| solver setting | runs | completed | CPU per run | plan |
 |---|---|---|---|---|
-| `system` | tt, 320 us | 525 s (8.8 min) | 5 min | over budget |
-| `startup` | tt at -40 C, 1.05 ms | 671 s to the stop at 670 us | 5 min | run stopped (design note 7); ff_hot and ss_cold runs had passed 800 s when sampled |
-| `drift` | tt, calibration and 8 points | 379 s to the stop at point 8 | 4 min | run stopped (design note 7) |
-| `line` | tt, calibration and 5 points | 355 s | 1 min | over budget |
-| `psrr` | tt | 68 s | 1 min | about 50 s of it is the first, failing operating-point attempt |
-| `noise` | tt | 67 s | 1 min | no value (operating point) |
-| `stab_core` | tt | 24 s in the sign-off run, 38 s by hand | 1 min | |
-| `offset` | tt, per seed | 0 to 5 s | 1 min | |
-| `stab_buf` | tt | about 2.4 s | 1 min | from a block run of the bench |
-| `route_y` | tt | about 1.7 s | 1 min | from a block run of the deck |
+| Gear and KLU in the deck, nothing else | 7 (3 corners, -40 and 125 C) | 6 of 7 before the long-device and keeper repairs, 5 of 7 after | 8.5 to 9.7 min | 5 min |
+| `reltol=1e-4` | 7 | 7 of 7 before the repairs, not all after | 12.2 to 14.7 min | 5 min |
+| `rshunt=1e12` (kept) | 7 | 4 of 7, stops at 125 C | 3.0 to 3.4 min to the stops | 5 min |
+| `xtrtol=7 rshunt=1e12` | 7 | 0 of 7 | stops between 15 and 140 us | 5 min |
 
-The whole run used about 255 CPU-minutes before the `startup` runs finished,
-against the plan's 180 for the whole of CI. A whole `.ci/run` on a fresh clone
-then took 40.6 minutes of wall time and 241 CPU-minutes on 8 cores. The `system` run is dominated by
-about 25,000 time points at 13 to 20 ms each; the time points come from the
-clock and DEM edges every 0.5 us, and each costs the PSP evaluation of about
-420 MOS devices (design note 6).
+A completed `system` run therefore costs about twice the plan's five
+CPU-minutes. The time points sit on the clock and DEM edges every 0.5 us, and
+each costs the PSP evaluation of about 420 MOS devices.
+
+## 2. Other benches
+
+| bench | run | CPU time | plan | note |
+|---|---|---|---|---|
+| `make cal-check` case | tt, 175 us | about 3.3 min | outside CI | seven cases a corner |
+| `stab_core` | tt, `rshunt=1e12` | 54 s | 1 min | the held operating point lands in the zero-current state |
+| `psrr` | tt, `rshunt=1e12` | 9 s | 1 min | the settling transient stops at the core's start |
+| `stab_buf` | tt | about 3 s | 1 min | |
+| `route_y` | tt | about 2 s | 1 min | |
+
+## 3. Whole CI run
+
+The whole `.ci/run` of this tree on a fresh clone is recorded in section 4
+once it has run; the `minutes` limits of `signoff/vref.toml` bound each bench
+(system 30, startup 45, drift and line 30, psrr, noise and stab_core 15).
+The plan's budget of 240 CPU-minutes is not met once every run completes:
+seven `system` runs alone take about 65 CPU-minutes and six `startup` runs
+of 1.05 ms about three times that each.

@@ -78,18 +78,24 @@ default tolerances are kept.
 
 ## 7. Whole-circuit transients stop at DEM handovers (open)
 
-The first sign-off run of `system` passed at tt (602.9 mV) and at tt and
--40 C, but stopped at ss_cold, ff_hot and tt at 125 C with "timestep too
-small" in the npn13G2 model of unit 0, during calibration or at the first DEM
-handovers after release. Three changes were tried in scratch transients of
-the whole circuit and kept: the npn units run without self-heating
-(selft=0, about 11 mK at 1 uW), each unit has a long always-on NMOS from
-collector to base so that it stays diode-connected while both of its switch
-pairs are briefly off at a handover, and the whole-circuit decks use Gear
-integration. With them the second sign-off run passed `system` at tt and at
-ss_cold, but tt at -40 C now stops at 65.5 us, ff_hot at 173.5 us and a
-scratch run at 125 C at 232.5 us, again in unit 0. The cause is not found
-yet; the rows that need these runs stay on the pending list.
+The `system` runs stop with "timestep too small" in one npn13G2 unit a few
+ns after a clock edge, while only the controller's bridge outputs and the
+kit buffers behind them move; the unit named is often an idle Q2 unit. The
+message means that the node test of Newton's iteration passed and the npn's
+own current test failed. Waveforms of the runs and of the held settling
+transients found three faults in the circuit, recorded in notes 20 to 22:
+hv devices longer than about 30 um, whose inner nodes the kit's model drives
+outside the rails (mended); the always-on unit keepers, whose model nodes
+rang at every step (removed); and a ringing of the Q2 group once the core
+runs, with the units at the edge of the model's quasi-saturation terms (not
+mended).
+
+Each solver setting tried on the seven runs of `system` (three corners at -40
+and 125 C) moved the stops rather than ending them (`doc/cpu-times.md` has the
+table). `rshunt=1e12` is kept as the one setting in `[spice] options`,
+because it ends the slowdown of the held settling transients (note 22) and
+every make target reads it from there; it leaves stops at 125 C. The note
+stays open until every whole-circuit run completes.
 
 ## 8. Calibration bias is slow at 125 C
 
@@ -97,8 +103,8 @@ At 125 C the calibration bias took about 90 us to bring the core to its
 operating point, because its output current (about 1 uA) must slew C_pg and
 the amplifier's run capacitor on `pg`. Calibration starts on `ready` and so
 runs while the core still moves (scratch transient, tt models at 125 C; done
-rose at 134.5 us). This is left as it is in this cut, and the margin of row 5
-at the corners is to be checked once the runs of note 7 complete.
+rose at 134.5 us). The calibration bias now runs from a 4 uA tail (note 16);
+`ready` still has no settled-bias condition.
 
 ## 9. Error amplifier and trim DAC
 
@@ -154,4 +160,137 @@ decks at tt, with single runs at ss_cold and ff_hot).
 In `make cal-check` at tt (doc/cal-check.md) the cases with no forced offset,
 -1.6 mV and -2.6 mV land on the ideal code, but with +1.3 mV and +3.1 mV at
 the inverting gates `done` had not risen 175 us after power-up; the code read
-then was 32. The cause is not found yet.
+then was 32. Cause and fix are in note 13.
+
+## 13. Each bit's reset kicked the core
+
+In calibration `ea_out` integrates the offset for 15 us and can reach 3.2 V;
+the reset switch then shorted it onto `pg_cal`, which is the core's live bias
+node while the calibration bias runs. `pg` jumped by about 0.2 V, the core
+current collapsed (`va` 0.43 V at 120 us), the kick fired, `ready` fell and
+the controller started again, so `done` never rose with a positive offset
+(`make cal-check`, +3.1 mV at tt, read as waveforms). `ea_out` now resets to
+`eref`, a diode copy of the `pg` level that runs only in calibration, and the
+comparator compares against that level.
+
+A first cut compared against `eref` itself. The amplifier's output stage
+pulls `eref` by up to 0.1 V during the 1 us reset, and `eref` recovers over
+about 3 us after release while `ea_out` starts from the pulled value. The
+start error of 0.1 V is worth about 0.6 mV of offset, and +3.1 mV landed two
+codes low. The comparator now takes `ea_ref`, a copy of `eref` held on
+0.5 pF at the end of each reset, so each integration starts from exactly its
+reference; +3.1 mV then landed on the ideal code at tt, ss_cold and ff_hot
+(`make cal-check` runs, schematic).
+
+## 14. Core mirror over its matching budget
+
+The core mirror devices were 8u/8u (64 um2). With the kit's 4.5 mV um of
+threshold mismatch for hv PMOS, each branch current is off by about 0.22 %
+at 1 sigma, about 2.5 mV at the output, which calibration never sees. Each
+branch is now 1600 um2, two 40u/20u devices in series (note 20 rules out a
+single 40 um device), which brings each ratio near 0.05 %; W/L and so `pg`
+are unchanged, and their 15 pF of gate capacitance adds to C_pg.
+
+## 15. Rotation ripple at vbg
+
+R2 (about 140 kohm) with 9.6 pF on `vbg` put the ripple filter pole near
+118 kHz, at the 111 kHz fundamental of the nine-state rotation, so about
+2 mV peak to peak of ripple reached the output at 1 sigma of npn area
+mismatch. C_bg is now 40 pF (5.6 us).
+
+## 16. Calibration bias slower with the larger mirror
+
+The calibration bias OTA had a 1 uA tail and already took about 90 us to
+settle `pg` at 125 C (note 8); the larger core mirror adds 15 pF to `pg`. Its
+tail is now one core unit (4 uA), with the pair and mirrors scaled by four.
+It runs only in calibration.
+
+## 17. Extracted resistor ratio off by 0.23 %
+
+The first drawn rppd array gave R2/R0 = 3.8663 at ff_hot against 3.875. R0's
+links crossed up to 28 columns on 0.32 um Metal2 and every string end
+climbed a single Via2, so R0 carried 43 ohm of wiring a unit against 34 ohm
+for R2. R0's links and the string ends now run on 1.6 um tracks with 2 x 2
+via arrays and 2 um spines; the extracted R2/R0 is 3.8742 to 3.8743 over the
+corners (`signoff run signoff/vref_rarray.toml`).
+
+## 18. Input pair layout and the n-wells
+
+The pair's halves have their own source and bulk nets, so every device sits
+in its own n-well island. The first layout failed DRC twice: wells 1.8 um
+apart broke NBL.c, because the kit's deck grows nBuLay under wells wider
+than about 3 um and asks 3.2 um between those on different nets, so the
+islands are now 3.3 um apart; and a tie below the 20 um channel left its far
+end 20.9 um away (LU.a), so the tie now runs along the source side.
+
+## 19. Operating point with the extracted route
+
+The extraction ties the body net of Riso to ground through 1e15 ohm, and a
+`.nodeset` on that net left the held operating point of `stab_core` NaN at
+tt. The held benches now skip nets that are held only by such a resistor;
+`pm_core` is then 83.0 degrees at tt with the extracted route.
+
+## 20. Long hv devices leave the rails in the kit's model
+
+A settling transient of the held circuit crawled at steps of a few ns. Its
+waveforms showed `pu4`, a node of the kick's pull-up chain (five hv PMOS of
+0.45 um by 100 um in series, gates on vssa), at -8.4 V at 8 us while VDDA
+ramped, and `kick` at -0.49 V. The chain alone reproduces it in a small deck
+at -40 C and at 27 C, with KLU or the sparse solver and with Gear or the
+trapezoidal rule. The node between two devices stays inside the rails at
+20 um and 25 um of length, reaches -0.9 V at 32 um, -3 V at 40 um and
+-5 V at 50 um; a 10 um wide device of 40 um does the same, and three hv
+NMOS of 100 um in series drive their middle node to +8.7 V with 0.7 V
+applied. Every hv device is now 20 um or shorter: the pull-up chain is 25
+devices of 0.45 um by 20 um (about 100 nA at -40 C into a grounded kick), the
+core mirror branches are two 40u/20u devices in series, and the current
+sense and ready copies are two 1u/16u devices in series.
+
+## 21. The unit keepers rang at every time step
+
+With the chain mended the settling transient still took 3,584 time points in
+its first 15 us. The internal model nodes of the nine always-on keeper NMOS
+(collector to base of each unit) alternated in sign at every accepted step.
+Without the keepers the same 15 us take 338 points. The keepers, added in an
+earlier cut against the stops of note 7, are removed; a unit's collector and
+base float on their junction capacitance for the few ns of a handover.
+
+## 22. Ringing of the Q2 group after the core starts
+
+Once the core runs, the settling transient still slows to about 500 points a
+microsecond: `vq2` and the collectors and bases of the eight Q2 units change
+sign at every step, about 50 uV each, together. The units run diode-connected
+with the base-collector junction forward-biased by the collector switch's
+drop (about 0.1 mV), at the edge of the npn13G2 model's quasi-saturation
+terms. This is a reading of the waveforms, not a proven cause. A 1 pS shunt
+on every node (`rshunt=1e12`) ends the slowdown (3 s for the whole settling
+transient against more than 300 s); it is part of the solver setting of
+note 7.
+
+## 23. Supply rejection set by the comparator's sampling capacitors
+
+In run `strobe` is low, so the comparator tracks `ea_out`, which is `pg`, onto
+its two 2 pF sampling capacitors. Returned to vssa, they held `pg` 3.4 % away
+from VDDA at 100 kHz, and M3 turned that into current at `vbg`: 34.97 dB at tt
+on the schematic (scratch run of the `psrr` bench with its node table). Doubling
+C_pg gave 35.7 dB and 2 pF from `pcas` to VDDA nothing. The capacitors now
+return to vdda, which gave 50.8 dB in the same scratch run.
+
+## 24. Noise of the amplifier's output branches
+
+The `noise` bench now sums each device's own noise sources (the line under a
+kit OSDI device's bare name held a wrong value) and prints a table by block
+and by device. On the schematic at tt it gave 130.0 uVrms from 10 Hz to
+100 kHz: the amplifier's output mirrors (`xmir_o`, `xmir_d`, 65.5 uV each)
+and branch devices (`xcp_n`, `xcp_p`, 50.6 uV each, 41 to 49 % 1/f) lead,
+because the first stage passes only 1/8 of the pair's current into `x`.
+
+## 25. Held points from a settled start
+
+The drift and line benches powered the circuit up from zero for each of
+eight points (130 us each). Each point now starts from the operating point of
+the point before, found by `op` from its nodeset with DEM state 0, runs two
+rotation periods to settle and reads two more (39 us); the first point
+starts from a settling transient. The accuracy figure takes the lowest and
+highest instant over the read periods, the box drift the period means, and
+the ripple (half the peak-to-peak at the worst point) is printed beside them.
