@@ -33,22 +33,29 @@ clock (dynamic element matching), because the kit gives each npn instance a
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/vref.toml system` runs of
-this tree with the extracted `vref_qarray`, `vref_rarray`, `vref_pair` and
-`vref_route` and the other blocks as schematic, with the solver setting
-before `rshunt=1e12` was chosen and before the unit keepers were removed and
-the comparator's sampling capacitors moved to vdda (design notes 7, 21 and
-23). Rows that are not met, or not yet measured at every corner, are listed
-with their reasons in `signoff/pending`.
+The figures below come from the whole `signoff run signoff/vref.toml` of the
+CI run of this tree on a fresh clone, with the extracted `vref_qarray`,
+`vref_rarray`, `vref_pair` and `vref_route` and the other blocks as schematic.
+Runs that stopped with the npn13G2 timestep error of design note 7 are marked
+"stops"; rows not met or not measured are listed with their reasons in
+`signoff/pending`.
 
 | row | figure | limit | tt 27 C | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C |
 |---|---|---|---|---|---|---|
-| function (`system`) | output after calibration | 591 to 609 mV | 602.6 mV | run stops at 50.5 us / 602.7 mV | 603.9 / 607.8 mV | 599.6 mV / run stops at 153.5 us |
-| 5, settling (`system`) | from ramp start to within 6 mV | 200 us | 55.7 us | - / 74.1 us | 69.3 / 104.8 us | 140.0 us / - |
-| 6, buffer margin (`stab_buf`) | into the extracted route and 2 pF | 55 deg | 67.6 deg | | 69.4 deg (ss_cold) | 65.6 deg (ff_hot) |
+| function (`system`) | output after calibration | 591 to 609 mV | 602.9 mV | 601.5 mV / stops at 139.5 us | 604.2 mV / stops at 158.5 us | stops at 4.4 us / stops at 140.5 us |
+| 5, settling (`system`) | from ramp start to within 6 mV | 200 us | 56.8 us | 49.4 us / - | 70.8 us / - | - |
+| 7, supply current (`system`) | from VDDA after calibration | 60 uA | 44.3 uA | | | |
+| 6, buffer margin (`stab_buf`) | into the extracted route and 2 pF | 55 deg | 67.6 deg | | 69.4 deg | 65.6 deg |
+| start-up (`startup`) | output after a 1 ms ramp | 591 to 609 mV | | stops at 681.5 / 608.5 us | 604.2 mV / stops at 980.5 us | stops at 629.5 / 561.5 us |
+| offset (`offset`) | before calibration, 12 seeds at tt | reported | -5.05 to +3.78 mV | | | |
+| offset at the corners | before calibration, no mismatch | -14 to 14 mV | 0.25 mV | | 0.25 mV | 0.27 mV |
 
-The buffer margins come from `signoff sim ... stab_buf` runs with the
-extracted route. `doc/cpu-times.md` has the CPU time of each bench and
+The held-code benches (`drift`, `line`, `psrr`, `noise`, `stab_core`) give no
+figure in this run: their settling transients stop at the core's start or
+their operating point lands in the zero-current state (design note 22). In
+the drift run at tt the first two held points read 601.10 mV at -40 C (601.01
+to 601.25 mV over two rotation periods) and 601.73 mV at -10 C before the
+third stopped. `doc/cpu-times.md` has the CPU time of each bench and
 `doc/cal-check.md` the calibration check.
 
 ## 3. Use

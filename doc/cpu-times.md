@@ -31,9 +31,16 @@ each costs the PSP evaluation of about 420 MOS devices.
 
 ## 3. Whole CI run
 
-The whole `.ci/run` of this tree on a fresh clone is recorded in section 4
-once it has run; the `minutes` limits of `signoff/vref.toml` bound each bench
-(system 30, startup 45, drift and line 30, psrr, noise and stab_core 15).
-The plan's budget of 240 CPU-minutes is not met once every run completes:
-seven `system` runs alone take about 65 CPU-minutes and six `startup` runs
-of 1.05 ms about three times that each.
+`.ci/run` on a fresh clone of this tree, with an empty HOME, took 2,344 s of
+wall time (39.1 minutes) and 14,745 s of user CPU time (245.7 CPU-minutes) on
+the 8-core machine, measured with `/usr/bin/time` around the script. The
+`spec` check of `signoff run signoff/vref.toml` took 2,295 s of it. The
+`minutes` limits of `signoff/vref.toml` bound each bench (system 30, startup
+45, drift and line 30, psrr, noise and stab_core 15).
+
+Most of these runs stop early (design note 7): 9 of the 14 `system` and
+`startup` runs and every held-code bench. The plan's budget of 240
+CPU-minutes is already just over in this run, and it is not met once every
+run completes: seven `system` runs alone take about 65 CPU-minutes, and the
+six `startup` runs of 1.05 ms simulate more than three times the time of a
+`system` run each.
