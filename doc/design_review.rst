@@ -81,8 +81,8 @@ run stands in the current tree.
        ``t_settle`` the last time 6 mV away, no figure without ``done``.
      - ``system``; a copy with Cc ten times larger must report ``t_settle``
        beyond 143 us.
-     - ``system`` follows the rule; the copy with Cc ten times larger is
-       not built
+     - ``system`` follows the rule; ``make review`` r6 (Cc ten times larger)
+       reports ``t_settle`` 252.9 us (``doc/review-cases.md``)
    * - R7
      - Riso and the loop alone cannot give 30 dB at 100 kHz.
      - risks row 4
@@ -136,8 +136,8 @@ run stands in the current tree.
      - ``ready`` also needs a replica of the amplifier's tail and input device
        to carry current, which it does only with headroom to spare.
      - ``startup`` with a planted amplifier offset.
-     - ``ready`` needs the replica's current and the kick off; ``startup``
-       with a planted offset not built
+     - ``ready`` needs the replica's current and the kick off; ``make
+       review`` r13 (+12 mV planted, 1 ms ramp, tt) ends at 603.8 mV
    * - R14
      - With an NMOS second stage the Miller capacitor ties ``pg`` to ground
        above the dominant pole, so C_pg cannot hold the mirrors' source-gate

@@ -34,7 +34,10 @@ each costs the PSP evaluation of about 420 MOS devices.
 `.ci/run` on a fresh clone of this tree, with an empty HOME, took 2,344 s of
 wall time (39.1 minutes) and 14,745 s of user CPU time (245.7 CPU-minutes) on
 the 8-core machine, measured with `/usr/bin/time` around the script. The
-`spec` check of `signoff run signoff/vref.toml` took 2,295 s of it. The
+`spec` check of `signoff run signoff/vref.toml` took 2,295 s of it. A second
+run of the same tree with only documents changed took 2,602 s of wall time
+and 15,674 s of user CPU time (261.2 CPU-minutes), while one `make review`
+case ran beside it. The
 `minutes` limits of `signoff/vref.toml` bound each bench (system 30, startup
 45, drift and line 30, psrr, noise and stab_core 15).
 
