@@ -222,7 +222,7 @@ runs of this tree that cover each row.
      - blocks row 1
      - Each branch 1600 um2 (two 40u/20u devices in series).
      - ``drift`` over the 12 seeds.
-     - sized; the 12-seed figure is in the last sign-off run
+     - sized; no 12-seed figure yet, because the drift bench stops (R16)
    * - R21
      - ``ready`` compares two copies of the same current, so at 125 C
        calibration started while its bias still slewed.
@@ -237,14 +237,16 @@ runs of this tree that cover each row.
      - ``drift`` reports the worst instant over the read periods and the
        ripple beside it; C_bg 40 pF (pole near 28 kHz).
      - ``drift``.
-     - bench and C_bg changed
+     - bench and C_bg changed; no figure yet, because the held points stop
+       (R16)
    * - R23
      - Smaller repairs: ``noise`` gave no value, ``offset.sp`` drove its
        controls from ideal sources and an ideal 50 fF load, reasons above
        groups instead of beside devices, ``.ci/run`` installed no Debian
        package.
      - minor
-     - ``.ci/run`` installs missing tools from Debian; the other items are
-       listed in ``signoff/pending``.
+     - ``.ci/run`` installs missing tools from Debian; the core, amplifier
+       and start-up devices changed in this tree carry their reasons beside
+       them; the other items are listed in ``signoff/pending``.
      - CI on a clean clone.
      - partly mended

@@ -16,12 +16,12 @@
 * between two devices longer than about 30 um at several volts outside the
 * rails. Their gate capacitance, about 5 pF a branch, adds to C_pg. The
 * cascodes hold the three drains (va, vb, vbg) at equal source-drain voltage.
-xm1a m1s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4
-xm1b m1d pg   m1s  vdda sg13_hv_pmos w=40u l=20u ng=4
-xm2a m2s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4
-xm2b m2d pg   m2s  vdda sg13_hv_pmos w=40u l=20u ng=4
-xm3a m3s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4
-xm3b m3d pg   m3s  vdda sg13_hv_pmos w=40u l=20u ng=4
+xm1a m1s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4  ; upper half, 800 um2
+xm1b m1d pg   m1s  vdda sg13_hv_pmos w=40u l=20u ng=4  ; lower half, W/L 1 in all
+xm2a m2s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4  ; upper half, 800 um2
+xm2b m2d pg   m2s  vdda sg13_hv_pmos w=40u l=20u ng=4  ; lower half, W/L 1 in all
+xm3a m3s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4  ; upper half, 800 um2
+xm3b m3d pg   m3s  vdda sg13_hv_pmos w=40u l=20u ng=4  ; lower half, W/L 1 in all
 xm1c va  pcas m1d  vdda sg13_hv_pmos w=8u l=2u ng=1
 xm2c vb  pcas m2d  vdda sg13_hv_pmos w=8u l=2u ng=1
 xm3c vbg pcas m3d  vdda sg13_hv_pmos w=8u l=2u ng=1
@@ -86,7 +86,7 @@ xsc8b c8 selb8 vq2 vssa sg13_hv_nmos w=2u l=0.45u ng=1
 xsb8b b8 selb8 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
 
 * ---------------------------------------------------------------------------
-* unit keepers
+* unit handover
 * ---------------------------------------------------------------------------
 * While a unit changes sides, both its switch pairs are off for a few ns and
 * its collector and base float on their own junction capacitance. No keeper
@@ -101,11 +101,11 @@ xsb8b b8 selb8 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
 * R2 (about 140 kohm) filters the rotation ripple at vbg, outside the loop.
 * The rotation repeats every 9 us, so 40 pF (5.6 us) cuts its 111 kHz
 * fundamental about four times, to hold a 2 sigma ripple inside +-0.5 mV.
-xcpg  pg  vdda cap_cmim w=72u l=72u
-xcbg1 vbg vssa cap_cmim w=82u l=82u
-xcbg2 vbg vssa cap_cmim w=82u l=82u
-xcbg3 vbg vssa cap_cmim w=82u l=82u
-xcbg4 vbg vssa cap_cmim w=82u l=82u
+xcpg  pg  vdda cap_cmim w=72u l=72u  ; 8 pF
+xcbg1 vbg vssa cap_cmim w=82u l=82u  ; 10 pF of the 40 pF
+xcbg2 vbg vssa cap_cmim w=82u l=82u  ; 10 pF of the 40 pF
+xcbg3 vbg vssa cap_cmim w=82u l=82u  ; 10 pF of the 40 pF
+xcbg4 vbg vssa cap_cmim w=82u l=82u  ; 10 pF of the 40 pF
 
 * ---------------------------------------------------------------------------
 * wire loads

@@ -110,12 +110,12 @@ xrst_d   xrst  xrst  vdda  vdda  sg13_hv_pmos w=16u l=1u ng=4  ; four short unit
 * than eref itself; the integration then starts from exactly its reference.
 xref_en  ren    calb   vdda   vdda  sg13_hv_pmos w=2u l=0.45u ng=1  ; calibration only
 xref_p   rmir   pg     ren    vdda  sg13_hv_pmos w=2u l=8u ng=1     ; 1/4 of a core unit, 1 uA
-xref_n1  rmir   rmir   vssa   vssa  sg13_hv_nmos w=2u l=8u ng=1
-xref_n2  eref   rmir   vssa   vssa  sg13_hv_nmos w=2u l=8u ng=1
+xref_n1  rmir   rmir   vssa   vssa  sg13_hv_nmos w=2u l=8u ng=1     ; 1:1 mirror, long for a low Vds error
+xref_n2  eref   rmir   vssa   vssa  sg13_hv_nmos w=2u l=8u ng=1     ; matches xref_n1
 xref_d   eref   eref   vdda   vdda  sg13_hv_pmos w=2u l=8u ng=1     ; pg level at 1 uA
 xref_c   eref   vssa   cap_cmim w=12.9u l=12.9u                      ; 0.25 pF
 xhold_n  ea_ref irst   eref   vssa  sg13_hv_nmos w=1u l=0.5u ng=1   ; follows eref in reset
-xhold_p  ea_ref irstb  eref   vdda  sg13_hv_pmos w=2u l=0.5u ng=1
+xhold_p  ea_ref irstb  eref   vdda  sg13_hv_pmos w=2u l=0.5u ng=1   ; twice the NMOS, charge cancels
 xhold_c  ea_ref vssa   cap_cmim w=18.3u l=18.3u                      ; 0.5 pF beside the comparator's 2 pF
 
 * -----------------------------------------------------------------------------

@@ -8,8 +8,8 @@
 * core current sense, about 0.14 uA
 * ---------------------------------------------------------------------------
 * 1/32 of a mirror unit; it sets the ready detector's threshold.
-xms1a nss  pg   vdda vdda sg13_hv_pmos w=1u l=16u ng=1
-xms1b nsen pg   nss  vdda sg13_hv_pmos w=1u l=16u ng=1
+xms1a nss  pg   vdda vdda sg13_hv_pmos w=1u l=16u ng=1  ; two in series act as 1u/32u
+xms1b nsen pg   nss  vdda sg13_hv_pmos w=1u l=16u ng=1  ; 1/32 of a mirror unit
 xmsn1 nsen nsen vssa vssa sg13_hv_nmos w=1u l=8u ng=1
 
 * ---------------------------------------------------------------------------
@@ -17,7 +17,7 @@ xmsn1 nsen nsen vssa vssa sg13_hv_nmos w=1u l=8u ng=1
 * ---------------------------------------------------------------------------
 * The core has two states besides its operating point: no current at all, and
 * a low-current state where both npn sides are off, va = vb = I*R1 and the
-* loop has no gain. The kick node is lifted by the mpu chain (about 85 nA,
+* loop has no gain. The kick node is lifted by the mpu chain (about 100 nA,
 * 500 um of channel in 20 um devices, because the kit's hv models put the
 * node between two devices longer than about 30 um far outside the rails)
 * and released only by qs, two npn units whose base sits on vq2 (the eight Q2
@@ -28,7 +28,7 @@ xmsn1 nsen nsen vssa vssa sg13_hv_nmos w=1u l=8u ng=1
 * leaves VDDA within a few us although C_pg and the amplifier's run capacitor
 * (about 32 pF together) sit on it in calibration. A 1u/4u kick stopped the
 * transient (npn13G2 timestep) at 125 C; 1u/60u was too slow at 125 C.
-xmpu01 pu1   vssa  vdda  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu01 pu1   vssa  vdda  vdda sg13_hv_pmos w=0.45u l=20u ng=1  ; 25 in series, 500 um in all
 xmpu02 pu2   vssa  pu1   vdda sg13_hv_pmos w=0.45u l=20u ng=1
 xmpu03 pu3   vssa  pu2   vdda sg13_hv_pmos w=0.45u l=20u ng=1
 xmpu04 pu4   vssa  pu3   vdda sg13_hv_pmos w=0.45u l=20u ng=1
@@ -93,8 +93,8 @@ xsw4 pg_cal irstb pg vdda sg13_hv_pmos w=2u l=0.45u ng=1
 * threshold current before ready rises; so ready stays low while VDDA is too
 * low for the amplifier, the DAC and the comparator. While the kick is on,
 * mrk holds ready low as well.
-xmr1a rts pg   vdda vdda sg13_hv_pmos w=1u l=16u ng=1
-xmr1b rt  pg   rts  vdda sg13_hv_pmos w=1u l=16u ng=1
+xmr1a rts pg   vdda vdda sg13_hv_pmos w=1u l=16u ng=1  ; equal to xms1a and xms1b
+xmr1b rt  pg   rts  vdda sg13_hv_pmos w=1u l=16u ng=1  ; copy of the amplifier's tail
 xmr2  rz  va   rt   vdda sg13_hv_pmos w=0.45u l=8u ng=1
 xmsn3 rz  nsen vssa vssa sg13_hv_nmos w=1u l=16u ng=1
 xmrk  rz  kick vssa vssa sg13_hv_nmos w=1u l=1u ng=1

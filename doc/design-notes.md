@@ -294,3 +294,12 @@ rotation periods to settle and reads two more (39 us); the first point
 starts from a settling transient. The accuracy figure takes the lowest and
 highest instant over the read periods, the box drift the period means, and
 the ripple (half the peak-to-peak at the worst point) is printed beside them.
+
+## 26. Calibration check judged against the wrong trim step
+
+The first `make cal-check` of the new reset put +14 mV two codes low at tt
+(57 against 59) and -14 mV two codes high. The ideal code assumed the offset
+bench's 0.499 mV step, taken with a 4 uA unit, while the core settles its unit
+to about 4.3 uA; the step of the real circuit is about 0.54 mV. The check now
+scales the step by Rs times the unit current of each run at its corner, and
+both cases land on the ideal code at tt and ss_cold (doc/cal-check.md).
