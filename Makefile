@@ -16,7 +16,7 @@ LAYOUTS     := $(wildcard layout/vref_*.py)
 GDS         := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout rules plots sim test pytest signoff pending cal-check review rarray clean
+.PHONY: all build layout rules plots sim test pytest signoff pending cal-check review crossings rarray clean
 
 all: build
 
@@ -63,6 +63,10 @@ cal-check: build
 # Whole-circuit cases of the design review, outside CI (doc/review-cases.md)
 review: build
 	$(PYTHON) benches/review_cases.py
+
+# Short block benches at the crossed corners, outside CI (doc/crossings.md)
+crossings: build layout
+	$(PYTHON) benches/crossings.py
 
 # ---------------------------------------------------------------------------
 # tests and sign-off

@@ -247,6 +247,9 @@ runs of this tree that cover each row.
      - minor
      - ``.ci/run`` installs missing tools from Debian; the core, amplifier
        and start-up devices changed in this tree carry their reasons beside
-       them; the other items are listed in ``signoff/pending``.
-     - CI on a clean clone.
+       them; ``offset.sp`` drives its controls through kit buffers and the
+       up-shifters and loads the amplifier with the comparator (design note
+       27); the other items are listed in ``signoff/pending``.
+     - CI on a clean clone; ``signoff sim signoff/vref.toml offset`` at tt,
+       ss_cold and ff_hot (0.2497, 0.25095 and 0.26943 mV, as before).
      - partly mended

@@ -303,3 +303,34 @@ bench's 0.499 mV step, taken with a 4 uA unit, while the core settles its unit
 to about 4.3 uA; the step of the real circuit is about 0.54 mV. The check now
 scales the step by Rs times the unit current of each run at its corner, and
 both cases land on the ideal code at tt and ss_cold (doc/cal-check.md).
+
+## 27. Offset bench with the real drive and load
+
+The offset bench drives cal, irst, strobe and the code from VDDL sources
+through kit buffers and the up-shifters, and loads ea_out and ea_ref with the
+comparator and their wire loads. A first version found its operating point
+at full supply; at ss_cold that search failed in the nominal run and in 2 to
+5 of the 12 mismatch samples, and the transient fallback ended in NaN. It had
+to settle nine bistable up-shifters together with the comparator's tail,
+which only leakage holds while strobe is low. A 1 Tohm resistor on the tail
+alone let it converge.
+
+The bench now powers the circuit up from zero: VDDA rises in 0.2 us with
+VDDL already up, the bias current follows from 2 to 4 us, the core-emulation
+sink from 6 to 16 us, and calibration is released at 20 us. A 2 us ramp
+stopped with a timestep error on pg near VDDA = 0.45 V in 2 of 39 runs, while
+ramps of 0.05 to 0.5 us passed all 39; the cause was not found. With the sink
+ramped together with the supply, vb fell to -0.78 V and the run switch tied
+va to vb. The drive and load follow the amplifier in the netlist, because
+the kit's mismatch draws go by instance order: placed ahead of it they moved
+the 12-sample vos_mv sigma at tt from 2.76 to 1.57 mV with no change in the
+circuit. The figures are unchanged at tt, ss_cold and ff_hot (0.2497,
+0.25095 and 0.26943 mV), at 54 to 59 CPU-seconds a run against 65 before.
+
+## 28. Calibration check stops at two crossed corners (open)
+
+In `make crossings` the +3.1 mV cal-check case at ss_cold_3v6 and the base
+case at ff_hot_2v3 stopped with "timestep too small" in the npn13G2 of unit 0
+(65.5 us and 128.6 us), before done. The other cases at those corners
+finish, and ss_cold_bcs and ff_hot_wcs land on the ideal code. The cause is
+that of note 7.
