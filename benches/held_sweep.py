@@ -5,11 +5,12 @@
 """Command bench for drift (temp) and line (vdda).
 
 A transient of the whole circuit with its controller (the system bench's
-circuit, stopped after done) finds the code. With that code held, a settling
-transient gives the operating point at the first point of the sweep; each
-point then starts from the operating point of the one before, runs with the
-Q1 role rotating live every microsecond, settles for two rotation periods and
-reads two more. The period mean gives the box drift and the line change; the
+circuit, stopped after done) finds the code. With that code held, each point
+of the sweep starts from the operating point found by op from the point
+before, or, for the first point and where op fails, powers the circuit up
+from zero at its own temperature or supply and releases calibration as the
+controller does. It runs with the Q1 role rotating live every microsecond,
+settles for two rotation periods and reads two more. The period mean gives the box drift and the line change; the
 accuracy is the worst instant over the read periods, and the ripple (half
 the peak-to-peak over those periods, at the worst point) is printed beside
 it. The live periods hold the switches' charge injection at each handover,
@@ -59,13 +60,13 @@ def main():
     print(f"code = {code}")
 
     axis = list(TEMPS) if args.sweep == "temp" else list(SUPPLIES)
-    first = {"temp": axis[0]} if args.sweep == "temp" else {"supply": axis[0]}
-    nodeset = heldop.settle(run_dir, header, netlist, code, heldop.analog_top(), **first)
     means, extremes, ripples = [], [], []
+    nodeset = None
     for index, value in enumerate(axis):
         where = {"temp": value} if args.sweep == "temp" else {"supply": value}
-        mean, low, high, nodeset = heldop.rotating_point(run_dir, f"point{index}", header,
-                                                         netlist, code, nodeset, **where)
+        mean, low, high, nodeset, start = heldop.rotating_point(
+            run_dir, f"point{index}", header, netlist, code, nodeset, **where)
+        print(f"point{index} starts from {start}")
         means.append(mean)
         extremes += [low, high]
         ripples.append((high - low) / 2)

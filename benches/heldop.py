@@ -35,14 +35,16 @@ def environment():
         fail(f"environment variable {missing} is not set")
 
 
-def run(deck, path):
+def run(deck, path, check=True):
     path.write_text(deck)
     log = path.with_suffix(".log")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
                             capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        fail(f"ngspice failed on {path.name}, see {log}")
+        if check:
+            fail(f"ngspice failed on {path.name}, see {log}")
+        return None
     return result.stdout
 
 
@@ -159,21 +161,26 @@ ROTATE_PERIODS = 2
 ROTATE_START_US = 3
 
 
-def rotating_point(run_dir, name, header, netlist, code, nodeset, temp=None, supply=None,
-                   rotate=1):
-    """Output over whole DEM periods, the Q1 role rotating live from a settled start.
+def rotating_point(run_dir, name, header, netlist, code, nodeset=None, temp=None,
+                   supply=None, rotate=1):
+    """Output over whole DEM periods, the Q1 role rotating live.
 
-    The point starts from the held operating point (DEM state 0, found from
-    the nodeset of the previous point), lets the loop and C_bg settle for two
-    rotation periods and then reads two more. Returns the period mean, the
-    lowest and highest instant, and the nodeset of this point's operating
-    point for the next one.
+    The point starts from the held operating point (DEM state 0), found by
+    op from the nodeset of the point before; where there is none, or where
+    op fails or lands off the reference level, the point powers the held
+    circuit up from zero at its own temperature and supply instead and
+    releases calibration at RELEASE_US, as the controller does. Either way
+    the loop and C_bg settle for two rotation periods (after SETTLE_US in the
+    power-up) and two more are read. Returns the period mean, the lowest and
+    highest instant, the nodeset for the next point and how the point was
+    started.
     """
     level = "{vdd}" if supply is None else f"{supply}"
     temperature = f".temp {temp}" if temp is not None else ""
-    begin = ROTATE_START_US + 9 * ROTATE_SETTLE_PERIODS
-    stop = begin + 9 * ROTATE_PERIODS
-    deck = f"""* held code, live rotation from the held operating point
+    if nodeset is not None:
+        begin = ROTATE_START_US + 9 * ROTATE_SETTLE_PERIODS
+        stop = begin + 9 * ROTATE_PERIODS
+        deck = f"""* held code, live rotation from the held operating point
 {held_circuit(header, netlist, code, supply=level, rotate=rotate)}
 {temperature}
 {analog_top()}
@@ -184,8 +191,43 @@ set num_threads=1
 {OPERATING_POINT}
 set filetype=ascii
 write {name}_op.raw
-save v(vref)
+{read_window(begin, stop)}
+.endc
+.end
+"""
+        text = run(deck, run_dir / f"{name}.sp", check=False)
+        if text is not None:
+            following = nodesets(run_dir / f"{name}_op.raw", floating_nets(netlist))
+            return (*window_figures(text, name), following, "op")
+    begin = SETTLE_US + 9 * ROTATE_SETTLE_PERIODS
+    stop = begin + 9 * ROTATE_PERIODS
+    deck = f"""* held code, live rotation after power-up
+{held_circuit(header, netlist, code, trel=f"{RELEASE_US}u",
+              supply=f"pwl(0 0 10u {level})", rotate=rotate)}
+{temperature}
+{analog_top()}
+.option klu method=gear
+.control
+set num_threads=1
+{read_window(begin, stop)}
+.endc
+.end
+"""
+    text = run(deck, run_dir / f"{name}_powerup.sp")
+    return (*window_figures(text, name), nodeset, "power-up")
+
+
+def read_window(begin, stop):
+    """Control lines: transient to stop, mean and extremes of vref from begin."""
+    return f"""save v(vref)
 tran 20n {stop}u 0 100n
+
+* A transient that stops early (timestep error) leaves partial vectors.
+let t_end = time[length(time) - 1]
+if t_end lt {stop - 0.5}e-6
+  echo "error: the transient stopped at $&t_end"
+  quit 1
+end
 let vmean = -1
 let vlow = -1
 let vhigh = -1
@@ -195,10 +237,10 @@ meas tran vhigh max v(vref) from={begin}u to={stop}u
 echo "vmean = $&vmean"
 echo "vlow = $&vlow"
 echo "vhigh = $&vhigh"
-.endc
-.end
 """
-    text = run(deck, run_dir / f"{name}.sp")
+
+
+def window_figures(text, name):
     values = {}
     for key in ("vmean", "vlow", "vhigh"):
         for line in text.splitlines():
@@ -206,8 +248,7 @@ echo "vhigh = $&vhigh"
                 values[key] = float(line.split("=")[1])
         if values.get(key, -1) < 0:
             fail(f"no {key} in {name}")
-    following = nodesets(run_dir / f"{name}_op.raw", floating_nets(netlist))
-    return values["vmean"], values["vlow"], values["vhigh"], following
+    return values["vmean"], values["vlow"], values["vhigh"]
 
 
 # From the .nodeset alone ngspice's operating point can still end in its

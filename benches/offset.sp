@@ -68,7 +68,7 @@ isink   vb  0  pwl(0 0 6u 0 16u 64.0089u 160u 64.0089u 160.01u 63.9911u
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------
-xea   vdda 0 va vb pg ea_ref ea_out trimp trimn cal calb irst irstb vref_ea
+xea   vdda 0 va vb pg ea_ref ea_out trimp trimn cal calb irst irstb 0 vref_ea
 xdac  vdda 0 pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 vref_dac
 
 * -----------------------------------------------------------------------------

@@ -132,9 +132,8 @@ def case_r2(work):
         return [("r2", "code found at -40 C, read at 125 C", "calibration failed, see build/review/r2")]
     rows = []
     for label, code in (("code found at -40 C", cold), ("code found at 125 C", hot)):
-        nodeset = heldop.settle(run, str(hot_header), str(netlist), code, heldop.analog_top())
-        mean, low, high, _ = heldop.rotating_point(run, f"hot_{code}", str(hot_header),
-                                                   str(netlist), code, nodeset)
+        mean, low, high, _, _ = heldop.rotating_point(run, f"hot_{code}", str(hot_header),
+                                                      str(netlist), code)
         rows.append(("r2", f"tt, output at 125 C, {label} ({code})",
                      f"{mean * 1e3:.2f} mV (from {low * 1e3:.2f} to {high * 1e3:.2f})"))
     return rows
@@ -150,13 +149,12 @@ def case_r1(work):
         return [("r1", "drift at tt, rotation stopped", "calibration failed, see build/review/r1")]
     rows = []
     for rotate, label in ((1, "rotating"), (0, "stopped in state 0")):
-        nodeset = heldop.settle(run, str(header), str(netlist), code, heldop.analog_top(),
-                                temp=TEMPS[0])
         means = []
+        nodeset = None
         for temp in TEMPS:
-            mean, _, _, nodeset = heldop.rotating_point(run, f"r{rotate}_{temp}", str(header),
-                                                        str(netlist), code, nodeset, temp=temp,
-                                                        rotate=rotate)
+            mean, _, _, nodeset, _ = heldop.rotating_point(run, f"r{rotate}_{temp}", str(header),
+                                                           str(netlist), code, nodeset,
+                                                           temp=temp, rotate=rotate)
             means.append(mean)
         rows.append(("r1", f"drift at tt, code {code}, {label}",
                      f"worst error {measure.worst_error_pct(means):.3f} %, "

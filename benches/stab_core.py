@@ -17,10 +17,10 @@ CODE = 31
 BLOCKS = """xcore vdda 0 pg va vb vq2 vbg
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vref_core
-xea   vdda 0 va vb pg_ea ea_ref ea_out trimp trimn cal calb irst irstb vref_ea
+xea   vdda 0 va vb pg_ea ea_ref ea_out trimp trimn cal calb irst irstb kick vref_ea
 xdac  vdda 0 pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 vref_dac
 xcmp  vdda 0 vddl ea_out ea_ref strobe cmp vref_cmp
-xsu   vdda 0 vddl pg va vb vq2 cal calb irst irstb pg_cal ready vref_startup
+xsu   vdda 0 vddl pg va vb vq2 cal calb irst irstb pg_cal ready kick vref_startup
 xbuf  vdda 0 pg vbg vout vout vref_buf
 xrt   vout vref 0 vref_route
 xload vref 0 cap_cmim w=36.3u l=36.3u
@@ -64,15 +64,18 @@ meas ac fc_hz when tdb=0 fall=1
 meas ac ph_fc find tph when tdb=0 fall=1
 let t0 = real(t[0])
 let pm_deg = 180 + ph_fc
+let dc_gain_db = db(t[0])
 
-* A loop that is positive at DC has no margin to report.
+* A loop that is positive at DC, or that never crosses 0 dB, has no margin
+* to report, so the bench gives no figure.
 if t0 < 0
-  let pm_deg = -180
+  echo "error: the loop gain is negative at DC (dc_gain_db = $&dc_gain_db)"
+  quit 1
 end
 if fc_hz < 0
-  let pm_deg = -180
+  echo "error: the loop gain does not cross 0 dB (dc_gain_db = $&dc_gain_db)"
+  quit 1
 end
-let dc_gain_db = db(t[0])
 echo "dc_gain_db = $&dc_gain_db"
 echo "fc_hz = $&fc_hz"
 echo "pm_deg = $&pm_deg"

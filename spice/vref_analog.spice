@@ -16,14 +16,14 @@
 xcore vdda vss pg va vb vq2 vbg
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vref_core
-xea   vdda vss va vb pg ea_ref ea_out trimp trimn cal calb irst irstb vref_ea
+xea   vdda vss va vb pg ea_ref ea_out trimp trimn cal calb irst irstb kick vref_ea
 xdac  vdda vss pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 vref_dac
 
 * ---------------------------------------------------------------------------
 * calibration and start-up
 * ---------------------------------------------------------------------------
 xcmp  vdda vss vddl ea_out ea_ref strobe cmp vref_cmp
-xsu   vdda vss vddl pg va vb vq2 cal calb irst irstb pg_cal ready vref_startup
+xsu   vdda vss vddl pg va vb vq2 cal calb irst irstb pg_cal ready kick vref_startup
 
 * ---------------------------------------------------------------------------
 * output
@@ -49,5 +49,6 @@ xwl_trimp  trimp   vss   cap_cmim w=2.58u l=2.58u  ;  100 um, 10 fF, DAC to the 
 xwl_trimn  trimn   vss   cap_cmim w=2.58u l=2.58u  ;  100 um, 10 fF, as trimp
 xwl_pgcal  pg_cal  vss   cap_cmim w=2.58u l=2.58u  ;  100 um, 10 fF, start-up block to the pg switches
 xwl_vq2    vq2     vss   cap_cmim w=2.58u l=2.58u  ;  100 um, 10 fF, array switches, R0 and R1b, kick npn bases
+xwl_kick   kick    vss   cap_cmim w=2.58u l=2.58u  ;  100 um, 10 fF, start-up block to the amplifier's follower
 
 .ends vref_analog

@@ -63,6 +63,12 @@ xm33 qb   q      vssa vssa sg13_hv_nmos w=0.6u l=0.45u ng=1  $ mirror of xm29
 xm34 qb   q      s2   vdda sg13_hv_pmos w=2u   l=0.4u  ng=1  $ mirror of xm30
 xm35 s2   set    vdda vdda sg13_hv_pmos w=2u   l=0.4u  ng=1  $ mirror of xm31
 
+* power-up state
+* With set and rst equal while VDDA rises, the symmetric latch sat on its
+* balance point and the power-up transient stopped at -40 C. The load on q
+* makes it power up with q low (cmp low).
+xcq  q    vssa   cap_cmim w=2.58u l=2.58u                  $ 10 fF, q rises last
+
 * down-shifter to vddl
 * Only hv gates may see the vdda swing, so the first stage is hv on vddl.
 xm36 cmpb q      vssa vssa sg13_hv_nmos w=0.6u l=0.45u ng=1  $ full vdda drive on the gate

@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt vref_ea vdda vssa va vb pg ea_ref ea_out trimp trimn cal calb irst
-+ irstb
++ irstb kick
 
 * -----------------------------------------------------------------------------
 * Input switch
@@ -129,6 +129,15 @@ xrst_op  ea_out  irstb  eref    vdda  sg13_hv_pmos w=2u l=0.5u ng=1  ; reset
 
 * x sits near vdda, so a PMOS alone resets it.
 xrst_x   x  irstb  xrst  vdda  sg13_hv_pmos w=1u l=0.5u ng=1        ; reset
+
+* -----------------------------------------------------------------------------
+* Start-up in run
+* -----------------------------------------------------------------------------
+* With no core current the tail is off and x floats, and in run the output
+* stage can hold pg at vdda against the kick's sink. While the kick is high
+* this follower lifts dp, so the mirror pulls x up and xload_p pulls ea_out
+* down. Once the kick falls its gate sits near vssa, below dp.
+xkick_dp vdda  kick  dp  vssa  sg13_hv_nmos w=1u l=1u ng=1         ; tens of uA while kick is high
 
 * ---------------------------------------------------------------------------
 * wire loads

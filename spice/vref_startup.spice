@@ -2,7 +2,7 @@
 * vref_startup.spice  Start-up kick, calibration bias and ready flag
 * =============================================================================
 
-.subckt vref_startup vdda vssa vddl pg va vb vq2 cal calb irst irstb pg_cal ready
+.subckt vref_startup vdda vssa vddl pg va vb vq2 cal calb irst irstb pg_cal ready kick
 
 * ---------------------------------------------------------------------------
 * core current sense, about 0.14 uA
@@ -17,44 +17,30 @@ xmsn1 nsen nsen vssa vssa sg13_hv_nmos w=1u l=8u ng=1
 * ---------------------------------------------------------------------------
 * The core has two states besides its operating point: no current at all, and
 * a low-current state where both npn sides are off, va = vb = I*R1 and the
-* loop has no gain. The kick node is lifted by the mpu chain (about 100 nA,
-* 500 um of channel in 20 um devices, because the kit's hv models put the
-* node between two devices longer than about 30 um far outside the rails)
-* and released only by qs, two npn units whose base sits on vq2 (the eight Q2
-* units' node), so the kick stays on until Q2 carries about a quarter of its
-* current. Self-heating is off, as in the core's units. Their base current
-* (about 4 nA) adds to R0's current and moves the
-* output by about +0.3 mV, a fixed term. mk sinks up to about 8 uA, so pg
+* loop has no gain. The kick node is lifted by the mpu chain (160 to 440 nA
+* into a grounded kick over the corners, 120 um of channel in 20 um devices,
+* because the kit's hv models put the node between two devices longer than
+* about 30 um far outside the rails) and released only by qs, four npn units
+* whose base sits on vq2 (the eight Q2 units' node), so the kick stays on
+* until Q2 carries about a fifth of its current at 27 C. A chain of 25 (about
+* 100 nA) held 24 nodes on subthreshold currents alone while VDDA rose at
+* -40 C, and the power-up transient stopped there; with six devices two qs
+* units left the kick on at -40 C. Self-heating is off, as in the core's
+* units. Their base current (about 8 nA) adds to R0's current and moves the
+* output by about +0.6 mV, a fixed term. mk sinks up to about 8 uA, so pg
 * leaves VDDA within a few us although C_pg and the amplifier's run capacitor
 * (about 32 pF together) sit on it in calibration. A 1u/4u kick stopped the
 * transient (npn13G2 timestep) at 125 C; 1u/60u was too slow at 125 C.
-xmpu01 pu1   vssa  vdda  vdda sg13_hv_pmos w=0.45u l=20u ng=1  ; 25 in series, 500 um in all
+xmpu01 pu1   vssa  vdda  vdda sg13_hv_pmos w=0.45u l=20u ng=1  ; 6 in series, 120 um in all
 xmpu02 pu2   vssa  pu1   vdda sg13_hv_pmos w=0.45u l=20u ng=1
 xmpu03 pu3   vssa  pu2   vdda sg13_hv_pmos w=0.45u l=20u ng=1
 xmpu04 pu4   vssa  pu3   vdda sg13_hv_pmos w=0.45u l=20u ng=1
 xmpu05 pu5   vssa  pu4   vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu06 pu6   vssa  pu5   vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu07 pu7   vssa  pu6   vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu08 pu8   vssa  pu7   vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu09 pu9   vssa  pu8   vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu10 pu10  vssa  pu9   vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu11 pu11  vssa  pu10  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu12 pu12  vssa  pu11  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu13 pu13  vssa  pu12  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu14 pu14  vssa  pu13  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu15 pu15  vssa  pu14  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu16 pu16  vssa  pu15  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu17 pu17  vssa  pu16  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu18 pu18  vssa  pu17  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu19 pu19  vssa  pu18  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu20 pu20  vssa  pu19  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu21 pu21  vssa  pu20  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu22 pu22  vssa  pu21  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu23 pu23  vssa  pu22  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu24 pu24  vssa  pu23  vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xmpu25 kick  vssa  pu24  vdda sg13_hv_pmos w=0.45u l=20u ng=1
+xmpu06 kick  vssa  pu5   vdda sg13_hv_pmos w=0.45u l=20u ng=1
 xqs1  kick vq2   vssa vssa npn13G2 Nx=1 selft=0
 xqs2  kick vq2   vssa vssa npn13G2 Nx=1 selft=0
+xqs3  kick vq2   vssa vssa npn13G2 Nx=1 selft=0
+xqs4  kick vq2   vssa vssa npn13G2 Nx=1 selft=0
 xmk   pg   kick  vssa vssa sg13_hv_nmos w=1u l=10u ng=1
 
 * ---------------------------------------------------------------------------

@@ -29,11 +29,13 @@ asar [ready_dig cmp_dig rst_n_dig clk_dig]
 * ---------------------------------------------------------------------------
 * logic outputs
 * ---------------------------------------------------------------------------
-* XSPICE bridges default to 1 ns edges; 3 ns is set and the kit buffers
-* shape the real edge.
+* The bridges stand for the controller's flops and switch in 0.1 ns; the kit
+* buffers behind them shape the real edge. With 3 ns ramps the buffers
+* switched inside the ramp, and the whole-circuit transient stopped a few ns
+* after DEM handovers (design note 7).
 adac [done_dig sel8_dig sel7_dig sel6_dig sel5_dig sel4_dig sel3_dig sel2_dig sel1_dig sel0_dig strobe_dig irst_dig cal_dig d5_dig d4_dig d3_dig d2_dig d1_dig d0_dig]
 + [done_a sel8_a sel7_a sel6_a sel5_a sel4_a sel3_a sel2_a sel1_a sel0_a strobe_a irst_a cal_a d5_a d4_a d3_a d2_a d1_a d0_a] vref_bridge_out
-.model vref_bridge_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=3n t_fall=3n
+.model vref_bridge_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=0.1n t_fall=0.1n
 
 xbo_done done done_a vddl vss sg13g2_buf_1
 xbo_d0 code0 d0_a vddl vss sg13g2_buf_1

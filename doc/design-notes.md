@@ -76,26 +76,38 @@ which cut a further 23 % on a 40 us window (scratch runs, tt). A looser `reltol`
 the run with a timestep error in the npn13G2 model at 82 us, so the kit's
 default tolerances are kept.
 
-## 7. Whole-circuit transients stop at DEM handovers (open)
+## 7. Whole-circuit transients stop at DEM handovers and in power-up (open)
 
-The `system` runs stop with "timestep too small" in one npn13G2 unit a few
-ns after a clock edge, while only the controller's bridge outputs and the
-kit buffers behind them move; the unit named is often an idle Q2 unit. The
-message means that the node test of Newton's iteration passed and the npn's
-own current test failed. Waveforms of the runs and of the held settling
-transients found three faults in the circuit, recorded in notes 20 to 22:
-hv devices longer than about 30 um, whose inner nodes the kit's model drives
-outside the rails (mended); the always-on unit keepers, whose model nodes
-rang at every step (removed); and a ringing of the Q2 group once the core
-runs, with the units at the edge of the model's quasi-saturation terms (not
-mended).
+The `system` runs stopped with "timestep too small" a few ns after a clock
+edge, while only the controller's bridge outputs and the kit buffers behind
+them moved. The device named in the message is only the last one whose own
+current test failed, and it changes with the netlist: the tt 125 C run
+stopped at 139.506 us in every variant of the npn array tried (self-heating
+off on the extracted units, dummies removed, quasi-saturation off), and with
+a Gummel-Poon stand-in for the npn it ran through. Cutting the deck apart
+showed the handover stops to need the XSPICE output bridges to drive the
+analog part. The same run with the controller's outputs replayed as PWL
+sources and no XSPICE part ran through, so did a copy in which the bridges
+stayed in the deck but drove dummy loads while the replay drove the
+circuit, and a copy with the comparator and ready inputs of the controller
+replayed still stopped at 139.506 us. The bridges now switch in 0.1 ns and
+the kit buffers shape the real edge (vref_top). With 3 ns ramps the buffers
+switched inside the ramp, and the bridge's output is integrated by the code
+model rather than set by breakpoints. The five runs of that set which did
+not stop in power-up then completed.
 
-Each solver setting tried on the seven runs of `system` (three corners at -40
-and 125 C) moved the stops rather than ending them (`doc/cpu-times.md` has the
-table). `rshunt=1e12` is kept as the one setting in `[spice] options`,
-because it ends the slowdown of the held settling transients (note 22) and
-every make target reads it from there; it leaves stops at 125 C. The note
-stays open until every whole-circuit run completes.
+Two more stops were in the power-up at -40 C, with VDDA between 0.7 and
+1.0 V. At tt the symmetric set-reset latch of the comparator sat on its
+balance point (note 29). At ff_hot the 25-device pull-up chain of the kick
+held 24 nodes on subthreshold currents alone (note 30). Three faults found
+earlier are recorded in notes 20 to 22.
+
+After these repairs, 8 of the 9 `system` runs (three corners at their own
+temperature, -40 and 125 C) complete; ff_hot at -40 C still stops at
+2.787 us in the power-up, and `rshunt=1e12` remains the one setting in
+`[spice] options`. The held-point transients also still stop now and then
+in power-up (note 31). The note stays open until every whole-circuit run
+completes.
 
 ## 8. Calibration bias is slow at 125 C
 
@@ -334,3 +346,43 @@ case at ff_hot_2v3 stopped with "timestep too small" in the npn13G2 of unit 0
 (65.5 us and 128.6 us), before done. The other cases at those corners
 finish, and ss_cold_bcs and ff_hot_wcs land on the ideal code. The cause is
 that of note 7.
+
+## 29. Power-up state of the comparator's output latch
+
+The set-reset latch behind the comparator's StrongARM stage sees set and
+reset equal while VDDA rises, and in the nominal simulation it is exactly
+symmetric. In the `system` run at tt and -40 C its nodes `q` and `qb` rose
+together until the transient stopped at 2.13 us (VDDA at 0.70 V). With the
+comparator or the strobe up-shifter replaced by sources the run went through.
+A 10 fF capacitor on `q` gives the latch a power-up state with `q` low and
+`cmp` low, which the controller ignores until its first strobe; the run then
+went through.
+
+## 30. Kick pull-up chain and the run-mode zero state
+
+The `drift` bench's held point at 27 C landed in a zero-current state: with
+no core current the amplifier's tail is off, `x` floats, and in run the
+output stage holds `pg` at VDDA through the output switches against the
+kick's sink, a valid DC state of the held circuit. In the whole circuit the
+controller restarts calibration when `ready` falls, but the amplifier should
+not overrule the kick. A follower from VDDA to `dp`, gated by the kick, now
+lifts `dp` while the kick is high, so the mirror pulls `x` up and `xload_p`
+pulls `ea_out` down; once the kick falls its gate sits near vssa.
+
+The pull-up chain of 25 devices (about 100 nA) stopped the `system` power-up
+at ff_hot and -40 C (2.79 us and 4.41 us in two copies), where the chain's
+third node jumped by 0.3 V in one step. Six devices (160 to 440 nA over the
+corners) went through there, but with two qs units the kick stayed on at
+-40 C (kick at 1.66 V, output 691 mV in a held point, `done` never rose in
+`system` at tt and ff_hot). Four qs units release it (601.0 mV at -40 C in a
+held point). Their base current moves the output by about +0.6 mV.
+
+## 31. Held points from op or power-up
+
+Each held point of `drift` and `line` starts from the operating point found
+by `op` from the point before. The first point, and any point whose `op`
+fails or lands off the reference level, powers the held circuit up from
+zero at its own temperature or supply and releases calibration as the
+controller does. Both starts stop now and then (an `op` from -10 C to 27 C
+failed to converge, and a 27 C power-up stopped at 7.8 us), and a point whose
+transient ends early now fails instead of reading zero.
