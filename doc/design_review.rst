@@ -182,11 +182,16 @@ runs of this tree that cover each row.
      - blocks every corner row
      - Circuit: every hv device kept at 20 um or shorter (longer ones drove
        the node between two devices outside the rails in the kit's model),
-       the unit keepers removed (their model nodes rang at every step); one
-       solver setting in ``[spice] options`` (design note 7).
-     - ``system`` at tt, ss_cold and ff_hot at -40 and 125 C; ``make
-       cal-check``.
-     - see design note 7 and ``doc/cpu-times.md``
+       the unit keepers removed (their model nodes rang at every step); the
+       controller's bridges switch in 0.1 ns and the kit buffers shape the
+       edge (the handover stops needed the bridges to drive the circuit);
+       a power-up state for the comparator's output latch; a 6-device kick
+       pull-up chain with four qs units; one solver setting in ``[spice]
+       options`` (design notes 7, 29, 30).
+     - ``system`` at tt, ss_cold and ff_hot at their own temperature, -40
+       and 125 C; the held points of ``drift``; ``make cal-check``.
+     - 8 of 9 ``system`` runs complete in scratch runs of this tree; ff_hot
+       at -40 C and the held points still stop (design notes 7 and 31)
    * - R17
      - Each bit's reset shorted ``ea_out`` onto ``pg_cal``, the core's live
        bias in calibration; the core current collapsed and a positive
@@ -202,9 +207,9 @@ runs of this tree that cover each row.
    * - R18
      - Completed, the drift and start-up runs would overrun CI's limit.
      - blocks every landing
-     - Held points start from the operating point of the point before and
-       read two whole rotation periods after two of settling; six
-       temperatures, three supplies.
+     - Held points start from the operating point of the point before, or
+       from a power-up of the held circuit, and read two whole rotation
+       periods after two of settling; six temperatures, three supplies.
      - ``drift``, ``line``; ``doc/cpu-times.md``.
      - the CPU budget is not met; ``doc/cpu-times.md`` and
        ``signoff/pending``

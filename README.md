@@ -36,27 +36,30 @@ clock (dynamic element matching), because the kit gives each npn instance a
 The figures below come from the whole `signoff run signoff/vref.toml` of the
 CI run of this tree on a fresh clone, with the extracted `vref_qarray`,
 `vref_rarray`, `vref_pair` and `vref_route` and the other blocks as schematic.
-Runs that stopped with the npn13G2 timestep error of design note 7 are marked
+Runs that stopped with a timestep error (design notes 7 and 31) are marked
 "stops"; rows not met or not measured are listed with their reasons in
 `signoff/pending`.
 
 | row | figure | limit | tt 27 C | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C |
 |---|---|---|---|---|---|---|
-| function (`system`) | output after calibration | 591 to 609 mV | 602.9 mV | 601.5 mV / stops at 139.5 us | 604.2 mV / stops at 158.5 us | stops at 4.4 us / stops at 140.5 us |
-| 5, settling (`system`) | from ramp start to within 6 mV | 200 us | 56.8 us | 49.4 us / - | 70.8 us / - | - |
-| 7, supply current (`system`) | from VDDA after calibration | 60 uA | 44.3 uA | | | |
+| function (`system`) | output after calibration | 591 to 609 mV | 603.0 mV | 601.5 / 603.5 mV | 604.3 / 608.9 mV | stops at 2.8 us / 600.4 mV |
+| 5, settling (`system`) | from ramp start to within 6 mV | 200 us | 48.1 us | 40.8 / 66.6 us | 57.0 / 93.1 us | - / 134.5 us |
+| 7, supply current (`system`) | from VDDA after calibration | 60 uA | 44.6 uA | | | |
+| 3, line (`line`) | 2.3 to 3.6 V, held code | 2 mV | 1.87 mV | | stops | 2.75 mV |
+| 4, supply rejection (`psrr`) | 100 kHz | 30 dB | stops | | 56.5 dB | stops |
+| noise (`noise`, stretch) | 10 Hz to 100 kHz | 50 uVrms | stops | | 117.3 uVrms | stops |
 | 6, buffer margin (`stab_buf`) | into the extracted route and 2 pF | 55 deg | 67.6 deg | | 69.4 deg | 65.6 deg |
-| start-up (`startup`) | output after a 1 ms ramp | 591 to 609 mV | | stops at 681.5 / 608.5 us | 604.2 mV / stops at 980.5 us | stops at 629.5 / 561.5 us |
-| offset (`offset`) | before calibration, 12 seeds at tt | reported | -5.05 to +3.78 mV | | | |
+| start-up (`startup`) | output after a 1 ms ramp | 591 to 609 mV | | 601.5 / 603.5 mV | 604.3 / 608.9 mV | 599.8 / 600.4 mV |
+| offset (`offset`) | before calibration, 12 seeds at tt | reported | -5.00 to +3.75 mV | | | |
 | offset at the corners | before calibration, no mismatch | -14 to 14 mV | 0.25 mV | | 0.25 mV | 0.27 mV |
 
-The held-code benches (`drift`, `line`, `psrr`, `noise`, `stab_core`) give no
-figure in this run: their settling transients stop at the core's start or
-their operating point lands in the zero-current state (design note 22). In
-the drift run at tt the first two held points read 601.10 mV at -40 C (601.01
-to 601.25 mV over two rotation periods) and 601.73 mV at -10 C before the
-third stopped. `doc/cpu-times.md` has the CPU time of each bench and
-`doc/cal-check.md` the calibration check.
+The held-code benches start each point from `op` or from a power-up of the
+held circuit (design note 31), and most of their points stop: `drift` gives
+no figure at any corner or seed, and `stab_core` none either. In the drift
+run at tt the first two points read 601.00 mV at -40 C and 601.58 mV at
+-10 C before the third stopped; mismatch sample 7 read 582.87 mV at -40 C
+and 583.32 mV at -10 C, 2.9 % low. `doc/cpu-times.md` has the CPU time of
+each bench and `doc/cal-check.md` the calibration check.
 
 ## 3. Use
 
@@ -69,7 +72,9 @@ The two set-up commands are:
 
 `make cal-check` runs the calibration bench with forced amplifier offsets and
 records its result in `doc/cal-check.md`. `make review` runs the whole-circuit
-cases of the design review into `doc/review-cases.md`. `make layout` builds
+cases of the design review into `doc/review-cases.md`, and `make crossings`
+runs the short block benches at the crossed corners into `doc/crossings.md`.
+`make layout` builds
 the GDS of the drawn leaves from `layout/`, `make rules` measures LU.b and the
 wide-metal spacings on them, and `make plots` renders the pictures in
 `doc/`.
