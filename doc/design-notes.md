@@ -386,3 +386,15 @@ zero at its own temperature or supply and releases calibration as the
 controller does. Both starts stop now and then (an `op` from -10 C to 27 C
 failed to converge, and a 27 C power-up stopped at 7.8 us), and a point whose
 transient ends early now fails instead of reading zero.
+
+In the CI run of this tree the op of the held circuit failed after gmin and
+source stepping wherever it was tried (psrr, noise and stab_core at tt and
+ff_hot, every line and drift point after the first), and without the kick
+follower of note 30 the same op lands in the zero-current state. Most
+power-up starts stopped between 2.7 and 13.3 us (11 of the 12 drift samples
+at their first point). In the waveforms of the tt 27 C stop, the node
+between the two series halves of the core mirror (`m1s`) fell 0.2 V a step
+to below the lower half's drain, and the DAC feed node `feed1` rose 0.38 V a
+step, while the mirror was still near off. A two-device stack alone on a
+supply ramp did not reproduce it. The held points remain the open part of
+note 7.
