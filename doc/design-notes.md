@@ -398,3 +398,13 @@ to below the lower half's drain, and the DAC feed node `feed1` rose 0.38 V a
 step, while the mirror was still near off. A two-device stack alone on a
 supply ramp did not reproduce it. The held points remain the open part of
 note 7.
+
+## 32. Mismatch sample 7 reads 2.9 % low after calibration (open)
+
+In the CI run's drift bench, mismatch sample 7 at tt calibrated to code 34
+and then read 582.87 mV at -40 C and 583.32 mV at -10 C in its held points,
+17 mV below 600 mV, against the 1.5 % of row 1. The other samples stopped
+before their first reading, so it is not known how many share it. The error
+lies outside what the trim corrects (the core's own mismatch: mirror ratios,
+the npn array's rotation residue, the resistor ratio, or the kick's qs
+units); which of them is not yet traced.
