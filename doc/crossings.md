@@ -82,9 +82,13 @@ move with the crossing because the bench does not reach what is crossed.
 the figures of `ss_cold`. The `pair_offset` bench feeds the pair from its
 own tail current and holds both drains, so neither the supply nor the
 passives move it. The route capacitance is one extracted netlist at every
-corner. The `offset` figures come from the version of the bench that drives
+corner. The `offset` figures first came from the version of the bench that drove
 the amplifier's cal, reset and code inputs straight from voltage sources at
-VDDA, so a change to that drive needs a new run of the `offset` crossings.
+VDDA. A later run of `python3 benches/crossings.py --part benches`, with the
+bench driving them through kit buffers and the up-shifters into the
+comparator's load and with the start-up changes of design notes 29 and 30,
+gave the same four figures and met all 24 rows. The cal-check cases were not
+run again.
 
 ## 4. Trim span of the offset bench
 
