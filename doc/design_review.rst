@@ -202,8 +202,8 @@ runs of this tree that cover each row.
        end of each reset (``ea_ref``).
      - ``make cal-check`` at tt, ss_cold and ff_hot with 0, +1.3, +3.1,
        -1.6, -2.6, +14 and -14 mV.
-     - 20 of 21 cases within one code; ff_hot at -14 mV stopped before
-       ``done`` (R16); ``doc/cal-check.md``
+     - 21 of 21 cases within one code at the three corners, every
+       transient complete (``doc/cal-check.md``)
    * - R18
      - Completed, the drift and start-up runs would overrun CI's limit.
      - blocks every landing

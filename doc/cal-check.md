@@ -25,12 +25,12 @@ the DAC current.
 | ss_cold | -2.6 | 26 | 26 | 0.543 | pass |
 | ss_cold | +14.0 | 57 | 57 | 0.543 | pass |
 | ss_cold | -14.0 | 5 | 5 | 0.543 | pass |
-| ff_hot | +0.0 | 31 | 31 | 0.530 | pass (transient stopped at 138.5 us, after done) |
-| ff_hot | +1.3 | 33 | 34 | 0.530 | pass (transient stopped at 140.5 us, after done) |
-| ff_hot | +3.1 | 37 | 37 | 0.530 | pass (transient stopped at 150.5 us, after done) |
-| ff_hot | -1.6 | 28 | 28 | 0.530 | pass (transient stopped at 138.5 us, after done) |
-| ff_hot | -2.6 | 26 | 26 | 0.530 | pass (transient stopped at 137.5 us, after done) |
-| ff_hot | +14.0 | 57 | 57 | 0.530 | pass (transient stopped at 141.5 us, after done) |
-| ff_hot | -14.0 | - | - | 0.530 | no code (run failed or done low) |
+| ff_hot | +0.0 | 31 | 31 | 0.537 | pass |
+| ff_hot | +1.3 | 33 | 34 | 0.537 | pass |
+| ff_hot | +3.1 | 37 | 37 | 0.537 | pass |
+| ff_hot | -1.6 | 28 | 28 | 0.537 | pass |
+| ff_hot | -2.6 | 26 | 26 | 0.537 | pass |
+| ff_hot | +14.0 | 57 | 57 | 0.537 | pass |
+| ff_hot | -14.0 | 5 | 5 | 0.537 | pass |
 
 Corners run: tt, ss_cold, ff_hot. Corners not listed were not run.

@@ -36,7 +36,7 @@ each costs the PSP evaluation of about 420 MOS devices.
 
 | bench | run | CPU time | plan | note |
 |---|---|---|---|---|
-| `make cal-check` case | tt, 175 us | about 3.3 min | outside CI | seven cases a corner |
+| `make cal-check` case | 175 us | about 2.9 min | outside CI | 21 cases at three corners took 60.6 CPU-minutes, 8.9 minutes of wall time on eight jobs |
 | `stab_core` | tt, `rshunt=1e12` | 54 s | 1 min | earlier tree: the held operating point lands in the zero-current state |
 | `psrr` | tt, `rshunt=1e12` | 450 s | 1 min | the held op fails to converge after gmin and source stepping (design note 31) |
 | `noise` | tt, `rshunt=1e12` | 459 s | 1 min | as `psrr` |
