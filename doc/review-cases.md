@@ -6,5 +6,5 @@ were not run in this record.
 
 | case | run | result |
 |---|---|---|
-| r6 | system at tt, run capacitor 240 pF (ten times) | 592.12 mV, settled at 252.9 us, done at 163.5 us, code 31 |
-| r13 | startup at tt, 1 ms ramp, +12 mV planted | 603.84 mV, done at 653.5 us |
+| r6 | system at tt, run capacitor 240 pF (ten times) | 595.54 mV, settled at 235.0 us, done at 153.5 us, code 31 |
+| r13 | startup at tt, 1 ms ramp, +12 mV planted | run failed, see build/review/r13_startup.log |
