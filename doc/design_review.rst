@@ -82,7 +82,7 @@ run stands in the current tree.
      - ``system``; a copy with Cc ten times larger must report ``t_settle``
        beyond 143 us.
      - ``system`` follows the rule; ``make review`` r6 (Cc ten times larger)
-       reports ``t_settle`` 252.9 us (``doc/review-cases.md``)
+       reports ``t_settle`` 235.0 us (``doc/review-cases.md``)
    * - R7
      - Riso and the loop alone cannot give 30 dB at 100 kHz.
      - risks row 4
@@ -137,7 +137,8 @@ run stands in the current tree.
        to carry current, which it does only with headroom to spare.
      - ``startup`` with a planted amplifier offset.
      - ``ready`` needs the replica's current and the kick off; ``make
-       review`` r13 (+12 mV planted, 1 ms ramp, tt) ends at 603.8 mV
+       review`` r13 (+12 mV planted, 1 ms ramp, tt) ended at 603.8 mV on
+       the earlier tree and stopped at 635.6 us on this one (design note 7)
    * - R14
      - With an NMOS second stage the Miller capacitor ties ``pg`` to ground
        above the dominant pole, so C_pg cannot hold the mirrors' source-gate
