@@ -166,6 +166,14 @@ def case_r1(work):
 CASES = {"r1": case_r1, "r2": case_r2, "r6": case_r6, "r13": case_r13}
 
 
+def run_case(name):
+    """One case's rows; a held-point failure ends that case alone."""
+    try:
+        return CASES[name](WORK)
+    except SystemExit as stop:
+        return [(name, "see build/review", f"run failed: {stop}")]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -177,7 +185,7 @@ def main():
     (WORK / ".spiceinit").write_text(spiceinit.read_text())
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda name: CASES[name](WORK), args.cases))
+        results = list(pool.map(run_case, args.cases))
 
     lines = ["# numbat-vref design review cases", "",
              "The cases below come from `make review` (benches/review_cases.py): whole-circuit",
