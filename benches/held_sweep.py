@@ -10,8 +10,8 @@ of the sweep starts from the operating point found by op from the point
 before, or, for the first point and where op fails, powers the circuit up
 from zero at its own temperature or supply and releases calibration as the
 controller does. It runs with the Q1 role rotating live every microsecond,
-settles for two rotation periods and reads two more. The period mean gives the box drift and the line change; the
-accuracy is the worst instant over the read periods, and the ripple (half
+settles for two rotation periods and reads two more. The period mean gives
+the box drift and the line change; the accuracy is the worst instant over the read periods, and the ripple (half
 the peak-to-peak over those periods, at the worst point) is printed beside
 it. The live periods hold the switches' charge injection at each handover,
 which static DC states would miss.

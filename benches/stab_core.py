@@ -66,10 +66,10 @@ let t0 = real(t[0])
 let pm_deg = 180 + ph_fc
 let dc_gain_db = db(t[0])
 
-* A loop that is positive at DC, or that never crosses 0 dB, has no margin
-* to report, so the bench gives no figure.
+* A loop gain below zero at DC (positive feedback), or one that never
+* crosses 0 dB, has no margin to report, so the bench gives no figure.
 if t0 < 0
-  echo "error: the loop gain is negative at DC (dc_gain_db = $&dc_gain_db)"
+  echo "error: the loop gain is below zero at DC, positive feedback (dc_gain_db = $&dc_gain_db)"
   quit 1
 end
 if fc_hz < 0

@@ -221,7 +221,8 @@ runs of this tree that cover each row.
      - ``pg`` tracking (the core mirror's gates add 15 pF from ``pg`` to
        VDDA), C_bg 40 pF at ``vbg``.
      - ``psrr`` at three corners, with its node table.
-     - see ``signoff/pending``
+     - CI run of 8c2a7b1: 56.47 dB at ss_cold (extracted leaves); tt and
+       ff_hot give no figure, the held op fails (design note 31)
    * - R20
      - Core mirror devices of 64 um2 give about 0.22 % per ratio against
        the plan's 0.06 %.

@@ -137,7 +137,7 @@ xrst_x   x  irstb  xrst  vdda  sg13_hv_pmos w=1u l=0.5u ng=1        ; reset
 * stage can hold pg at vdda against the kick's sink. While the kick is high
 * this follower lifts dp, so the mirror pulls x up and xload_p pulls ea_out
 * down. Once the kick falls its gate sits near vssa, below dp.
-xkick_dp vdda  kick  dp  vssa  sg13_hv_nmos w=1u l=1u ng=1         ; short, to outpull the dp diode
+xkick_dp vdda  kick  dp  vssa  sg13_hv_nmos w=1u l=1u ng=1         ; on only while kick is a threshold above dp
 
 * ---------------------------------------------------------------------------
 * wire loads

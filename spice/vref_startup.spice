@@ -37,10 +37,10 @@ xmpu03 pu3   vssa  pu2   vdda sg13_hv_pmos w=0.45u l=20u ng=1
 xmpu04 pu4   vssa  pu3   vdda sg13_hv_pmos w=0.45u l=20u ng=1
 xmpu05 pu5   vssa  pu4   vdda sg13_hv_pmos w=0.45u l=20u ng=1
 xmpu06 kick  vssa  pu5   vdda sg13_hv_pmos w=0.45u l=20u ng=1
-xqs1  kick vq2   vssa vssa npn13G2 Nx=1 selft=0
-xqs2  kick vq2   vssa vssa npn13G2 Nx=1 selft=0
-xqs3  kick vq2   vssa vssa npn13G2 Nx=1 selft=0
-xqs4  kick vq2   vssa vssa npn13G2 Nx=1 selft=0
+xqs1  kick vq2   vssa vssa npn13G2 Nx=1 selft=0  ; 1 of 4, sinks the pull-up once Q2 runs
+xqs2  kick vq2   vssa vssa npn13G2 Nx=1 selft=0  ; 2 of 4, sinks the pull-up once Q2 runs
+xqs3  kick vq2   vssa vssa npn13G2 Nx=1 selft=0  ; 3 of 4, sinks the pull-up once Q2 runs
+xqs4  kick vq2   vssa vssa npn13G2 Nx=1 selft=0  ; 4 of 4, sinks the pull-up once Q2 runs
 xmk   pg   kick  vssa vssa sg13_hv_nmos w=1u l=10u ng=1
 
 * ---------------------------------------------------------------------------

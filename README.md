@@ -34,7 +34,8 @@ clock (dynamic element matching), because the kit gives each npn instance a
 ## 2. Results
 
 The figures below come from the whole `signoff run signoff/vref.toml` of the
-CI run of this tree on a fresh clone, with the extracted `vref_qarray`,
+CI run of commit 8c2a7b1 on a fresh clone (later commits change documents,
+comments and `make review` only), with the extracted `vref_qarray`,
 `vref_rarray`, `vref_pair` and `vref_route` and the other blocks as schematic.
 Runs that stopped with a timestep error (design notes 7 and 31) are marked
 "stops"; rows not met or not measured are listed with their reasons in

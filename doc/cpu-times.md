@@ -47,7 +47,7 @@ each costs the PSP evaluation of about 420 MOS devices.
 
 ## 3. Whole CI run
 
-`.ci/run` on a fresh clone of this tree, with an empty HOME, took 3,142 s of
+`.ci/run` on a fresh clone of commit 8c2a7b1, with an empty HOME, took 3,142 s of
 wall time (52.4 minutes) and 20,257 s of user CPU time (337.6 CPU-minutes) on
 the 8-core machine, measured with `/usr/bin/time` around the script. The
 `spec` check of `signoff run signoff/vref.toml` took 3,092 s of it. The

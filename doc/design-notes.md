@@ -78,6 +78,12 @@ default tolerances are kept.
 
 ## 7. Whole-circuit transients stop at DEM handovers and in power-up (open)
 
+The runs named in this note and in notes 29 to 32 are `signoff sim
+signoff/vref.toml` runs (or their decks run by hand) with the extracted
+`vref_qarray`, `vref_rarray`, `vref_pair` and `vref_route` and the other
+blocks as schematic, unless a note says otherwise; "scratch" marks runs
+outside CI, and "the CI run" the `.ci/run` of commit 8c2a7b1.
+
 The `system` runs stopped with "timestep too small" a few ns after a clock
 edge, while only the controller's bridge outputs and the kit buffers behind
 them moved. The device named in the message is only the last one whose own
@@ -351,7 +357,7 @@ that of note 7.
 
 The set-reset latch behind the comparator's StrongARM stage sees set and
 reset equal while VDDA rises, and in the nominal simulation it is exactly
-symmetric. In the `system` run at tt and -40 C its nodes `q` and `qb` rose
+symmetric. In a scratch `system` run at tt and -40 C its nodes `q` and `qb` rose
 together until the transient stopped at 2.13 us (VDDA at 0.70 V). With the
 comparator or the strobe up-shifter replaced by sources the run went through.
 A 10 fF capacitor on `q` gives the latch a power-up state with `q` low and
@@ -360,22 +366,28 @@ went through.
 
 ## 30. Kick pull-up chain and the run-mode zero state
 
-The `drift` bench's held point at 27 C landed in a zero-current state: with
+In a scratch `drift` run at tt the held point at 27 C landed in a
+zero-current state: with
 no core current the amplifier's tail is off, `x` floats, and in run the
 output stage holds `pg` at VDDA through the output switches against the
 kick's sink, a valid DC state of the held circuit. In the whole circuit the
 controller restarts calibration when `ready` falls, but the amplifier should
 not overrule the kick. A follower from VDDA to `dp`, gated by the kick, now
 lifts `dp` while the kick is high, so the mirror pulls `x` up and `xload_p`
-pulls `ea_out` down; once the kick falls its gate sits near vssa.
+pulls `ea_out` down; once the kick falls its gate sits near vssa. This is
+shown only in part: with the follower the held `op` no longer lands in the
+zero-current state, but it does not converge either (note 31), and the
+transient runs show no zero-current state with or without it.
 
 The pull-up chain of 25 devices (about 100 nA) stopped the `system` power-up
 at ff_hot and -40 C (2.79 us and 4.41 us in two copies), where the chain's
 third node jumped by 0.3 V in one step. Six devices (160 to 440 nA over the
 corners) went through there, but with two qs units the kick stayed on at
--40 C (kick at 1.66 V, output 691 mV in a held point, `done` never rose in
-`system` at tt and ff_hot). Four qs units release it (601.0 mV at -40 C in a
-held point). Their base current moves the output by about +0.6 mV.
+-40 C (kick at 1.66 V, output 691 mV in a scratch held point, `done` never
+rose in scratch `system` runs at tt and ff_hot). Four qs units release it
+(601.0 mV at -40 C in a scratch held point; all six `startup` and eight of
+nine `system` runs of the CI run calibrate). Their base current moves the
+output by about +0.6 mV, an estimate scaled from two units, not simulated.
 
 ## 31. Held points from op or power-up
 
