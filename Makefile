@@ -16,7 +16,7 @@ LAYOUTS     := $(wildcard layout/vref_*.py)
 GDS         := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout rules plots sim test pytest signoff pending cal-check review crossings rarray clean
+.PHONY: all build layout rules plots sim logic flow yield test pytest signoff pending cal-check review crossings rarray clean
 
 all: build
 
@@ -56,6 +56,19 @@ rarray:
 # ---------------------------------------------------------------------------
 sim: build
 	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER)
+
+# Controller benches and the stock flow by hand; the sign-off runs both
+logic:
+	$(PYTHON) tb/run.py
+
+flow:
+	$(PYTHON) flow/run.py
+
+# Monte Carlo of 10,000 dies on the model, its speed and sensitivities, outside CI (doc/yield.md)
+yield: build
+	$(SIGNOFF) sim $(CONFIG) model_blocks --corner tt --samples 0 --out build/yield/nominal
+	-$(SIGNOFF) sim $(CONFIG) model_blocks --corner tt --samples 12 -j 2 --out build/yield/samples
+	$(PYTHON) benches/model_yield.py --nominal build/yield/nominal --samples build/yield/samples --dies 10000
 
 cal-check: build
 	$(PYTHON) benches/cal_check.py --corner $(CORNER)

@@ -7,14 +7,16 @@
 * vdda, so supply sweeps keep them at the rails; 1 kohm stands for the
 * up-shifters' output resistance. With trel > 0 a transient starts in
 * calibration (cal and irst asserted), drops cal at trel and irst 1 us later,
-* as the controller's release does; DC and AC see time = 0 and trel = 0.
-* With rotate = 1 the Q1 role advances one unit every microsecond from
-* trel + 2 us, as in run, through 5 ns edges.
+* as the controller's release does. A DC sweep gives time the value of its
+* swept variable, so with trel = 0 no level depends on time.
+* With rotate = 1 the Q1 role advances one unit every dwell (1 us, as in
+* run) from trel + first, through 5 ns edges. With rotate = 0 the voltage of
+* ptr picks the Q1 unit.
 .subckt vref_held vdda vss cal calb irst irstb strobe
 + d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8
-+ code=32 state=0 mode=0 trel=0 rotate=0
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 ptr
++ code=32 mode=0 trel=0 rotate=0 dwell=1u first=3u
 
 * ---------------------------------------------------------------------------
 * bit levels
@@ -29,7 +31,7 @@
 * ---------------------------------------------------------------------------
 * sources
 * ---------------------------------------------------------------------------
-bcal   ncal   vss v = v(vdda) * ({mode} + (1 - {mode}) * (time < {trel} ? 1 : 0))
+bcal   ncal   vss v = v(vdda) * ({mode} + (1 - {mode}) * (time < {trel} ? 1 : 0) * ({trel} > 0 ? 1 : 0))
 bcalb  ncalb  vss v = v(vdda) - v(ncal)
 birst  nirst  vss v = v(vdda) * (time < {trel} + 1u ? 1 : 0) * ({trel} > 0 ? 1 : 0)
 birstb nirstb vss v = v(vdda) - v(nirst)
@@ -65,24 +67,24 @@ rdb3 ndb3 db3 1k
 rdb4 ndb4 db4 1k
 rdb5 ndb5 db5 1k
 
-vp0 np0 vss pulse(1 0 {trel + 3u} 5n 5n 7.99u 9u)
-vp1 np1 vss pulse(0 1 {trel + 3u} 5n 5n 990n 9u)
-vp2 np2 vss pulse(0 1 {trel + 4u} 5n 5n 990n 9u)
-vp3 np3 vss pulse(0 1 {trel + 5u} 5n 5n 990n 9u)
-vp4 np4 vss pulse(0 1 {trel + 6u} 5n 5n 990n 9u)
-vp5 np5 vss pulse(0 1 {trel + 7u} 5n 5n 990n 9u)
-vp6 np6 vss pulse(0 1 {trel + 8u} 5n 5n 990n 9u)
-vp7 np7 vss pulse(0 1 {trel + 9u} 5n 5n 990n 9u)
-vp8 np8 vss pulse(0 1 {trel + 10u} 5n 5n 990n 9u)
-bs0 ns0 vss v = v(vdda) * ({rotate} * v(np0) + (1 - {rotate}) * ({state} == 0 ? 1 : 0))
-bs1 ns1 vss v = v(vdda) * ({rotate} * v(np1) + (1 - {rotate}) * ({state} == 1 ? 1 : 0))
-bs2 ns2 vss v = v(vdda) * ({rotate} * v(np2) + (1 - {rotate}) * ({state} == 2 ? 1 : 0))
-bs3 ns3 vss v = v(vdda) * ({rotate} * v(np3) + (1 - {rotate}) * ({state} == 3 ? 1 : 0))
-bs4 ns4 vss v = v(vdda) * ({rotate} * v(np4) + (1 - {rotate}) * ({state} == 4 ? 1 : 0))
-bs5 ns5 vss v = v(vdda) * ({rotate} * v(np5) + (1 - {rotate}) * ({state} == 5 ? 1 : 0))
-bs6 ns6 vss v = v(vdda) * ({rotate} * v(np6) + (1 - {rotate}) * ({state} == 6 ? 1 : 0))
-bs7 ns7 vss v = v(vdda) * ({rotate} * v(np7) + (1 - {rotate}) * ({state} == 7 ? 1 : 0))
-bs8 ns8 vss v = v(vdda) * ({rotate} * v(np8) + (1 - {rotate}) * ({state} == 8 ? 1 : 0))
+vp0 np0 vss pulse(1 0 {trel + first} 5n 5n {8*dwell - 1e-8} {9*dwell})
+vp1 np1 vss pulse(0 1 {trel + first + 0*dwell} 5n 5n {dwell - 1e-8} {9*dwell})
+vp2 np2 vss pulse(0 1 {trel + first + 1*dwell} 5n 5n {dwell - 1e-8} {9*dwell})
+vp3 np3 vss pulse(0 1 {trel + first + 2*dwell} 5n 5n {dwell - 1e-8} {9*dwell})
+vp4 np4 vss pulse(0 1 {trel + first + 3*dwell} 5n 5n {dwell - 1e-8} {9*dwell})
+vp5 np5 vss pulse(0 1 {trel + first + 4*dwell} 5n 5n {dwell - 1e-8} {9*dwell})
+vp6 np6 vss pulse(0 1 {trel + first + 5*dwell} 5n 5n {dwell - 1e-8} {9*dwell})
+vp7 np7 vss pulse(0 1 {trel + first + 6*dwell} 5n 5n {dwell - 1e-8} {9*dwell})
+vp8 np8 vss pulse(0 1 {trel + first + 7*dwell} 5n 5n {dwell - 1e-8} {9*dwell})
+bs0 ns0 vss v = v(vdda) * ({rotate} * v(np0) + (1 - {rotate}) * max(0, 1 - min(abs(v(ptr) - 0), abs(v(ptr) - 9))))
+bs1 ns1 vss v = v(vdda) * ({rotate} * v(np1) + (1 - {rotate}) * max(0, 1 - min(abs(v(ptr) - 1), abs(v(ptr) - 10))))
+bs2 ns2 vss v = v(vdda) * ({rotate} * v(np2) + (1 - {rotate}) * max(0, 1 - min(abs(v(ptr) - 2), abs(v(ptr) - 11))))
+bs3 ns3 vss v = v(vdda) * ({rotate} * v(np3) + (1 - {rotate}) * max(0, 1 - min(abs(v(ptr) - 3), abs(v(ptr) - 12))))
+bs4 ns4 vss v = v(vdda) * ({rotate} * v(np4) + (1 - {rotate}) * max(0, 1 - min(abs(v(ptr) - 4), abs(v(ptr) - 13))))
+bs5 ns5 vss v = v(vdda) * ({rotate} * v(np5) + (1 - {rotate}) * max(0, 1 - min(abs(v(ptr) - 5), abs(v(ptr) - 14))))
+bs6 ns6 vss v = v(vdda) * ({rotate} * v(np6) + (1 - {rotate}) * max(0, 1 - min(abs(v(ptr) - 6), abs(v(ptr) - 15))))
+bs7 ns7 vss v = v(vdda) * ({rotate} * v(np7) + (1 - {rotate}) * max(0, 1 - min(abs(v(ptr) - 7), abs(v(ptr) - 16))))
+bs8 ns8 vss v = v(vdda) * ({rotate} * v(np8) + (1 - {rotate}) * max(0, 1 - min(abs(v(ptr) - 8), abs(v(ptr) - 17))))
 bsb0 nsb0 vss v = v(vdda) - v(ns0)
 bsb1 nsb1 vss v = v(vdda) - v(ns1)
 bsb2 nsb2 vss v = v(vdda) - v(ns2)

@@ -22,6 +22,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import cal_check
+import held_sweep
 import heldop
 
 sys.path.insert(0, str(heldop.ROOT))
@@ -111,31 +112,27 @@ def held_files(work, corner, temp=None):
     return header, netlist
 
 
-def calibrate(work, name, header, netlist):
-    deck = heldop.calibration_deck(f".include {header}\n.include {netlist}", 175)
-    code, out = ngspice(deck, work / f"{name}.sp")
-    values = figures(out, ["cal_done", "cal_code"])
-    if code != 0 or not values["cal_done"] or values["cal_done"] < 0.5:
-        return None
-    return int(round(values["cal_code"]))
+def state_curves(run, header, netlist, start):
+    """Code found at the header's temperature, and the DEM states' curves."""
+    code, nodeset = held_sweep.calibrate(run, str(header), str(netlist))
+    states = held_sweep.state_curves(run, str(header), str(netlist), code, nodeset, "temp",
+                                     start, (min(TEMPS), max(TEMPS)))
+    return code, states
 
 
 def case_r2(work):
-    run = work / "r2"
-    run.mkdir(exist_ok=True)
-    (run / ".spiceinit").write_text((work / ".spiceinit").read_text())
-    cold_header, netlist = held_files(run, "tt", -40)
-    hot_header, _ = held_files(run, "tt", 125)
-    cold = calibrate(run, "cal_cold", cold_header, netlist)
-    hot = calibrate(run, "cal_hot", hot_header, netlist)
-    if cold is None or hot is None:
-        return [("r2", "code found at -40 C, read at 125 C", "calibration failed, see build/review/r2")]
     rows = []
-    for label, code in (("code found at -40 C", cold), ("code found at 125 C", hot)):
-        mean, low, high, _, _ = heldop.rotating_point(run, f"hot_{code}", str(hot_header),
-                                                      str(netlist), code)
+    for label, temp in (("code found at -40 C", -40), ("code found at 125 C", 125)):
+        run = work / f"r2_{temp}"
+        run.mkdir(exist_ok=True)
+        (run / ".spiceinit").write_text((work / ".spiceinit").read_text())
+        header, netlist = held_files(run, "tt", temp)
+        code, states = state_curves(run, header, netlist, temp)
+        grid, means, lows, highs = held_sweep.period_means(states)
+        k = grid.index(125)
         rows.append(("r2", f"tt, output at 125 C, {label} ({code})",
-                     f"{mean * 1e3:.2f} mV (from {low * 1e3:.2f} to {high * 1e3:.2f})"))
+                     f"{means[k] * 1e3:.2f} mV, period mean of the static states "
+                     f"(from {lows[k] * 1e3:.2f} to {highs[k] * 1e3:.2f})"))
     return rows
 
 
@@ -144,22 +141,16 @@ def case_r1(work):
     run.mkdir(exist_ok=True)
     (run / ".spiceinit").write_text((work / ".spiceinit").read_text())
     header, netlist = held_files(run, "tt")
-    code = calibrate(run, "cal", header, netlist)
-    if code is None:
-        return [("r1", "drift at tt, rotation stopped", "calibration failed, see build/review/r1")]
+    code, states = state_curves(run, header, netlist, 27)
+    grid, means, _, _ = held_sweep.period_means(states)
+    stopped = [states[0][0][t] for t in grid]
     rows = []
-    for rotate, label in ((1, "rotating"), (0, "stopped in state 0")):
-        means = []
-        nodeset = None
-        for temp in TEMPS:
-            mean, _, _, nodeset, _ = heldop.rotating_point(run, f"r{rotate}_{temp}", str(header),
-                                                           str(netlist), code, nodeset,
-                                                           temp=temp, rotate=rotate)
-            means.append(mean)
+    for label, curve in (("rotating, period mean", means), ("stopped in state 0", stopped)):
+        shown = [curve[grid.index(t)] for t in TEMPS]
         rows.append(("r1", f"drift at tt, code {code}, {label}",
-                     f"worst error {measure.worst_error_pct(means):.3f} %, "
-                     f"box drift {measure.box_drift_ppm(TEMPS, means):.1f} ppm/C, "
-                     + ", ".join(f"{t} C {m * 1e3:.2f} mV" for t, m in zip(TEMPS, means))))
+                     f"worst error {measure.worst_error_pct(curve):.3f} %, "
+                     f"box drift {measure.box_drift_ppm(grid, curve):.1f} ppm/C, "
+                     + ", ".join(f"{t} C {m * 1e3:.2f} mV" for t, m in zip(TEMPS, shown))))
     return rows
 
 

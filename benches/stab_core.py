@@ -32,6 +32,7 @@ iprobe 0 pg_ea dc 0 ac {si}
 
 def main():
     run_dir, header, netlist = heldop.environment()
+    netlist, _ = heldop.idle_netlist(run_dir, netlist)
     nodeset = heldop.settle(run_dir, header, netlist, CODE, BLOCKS)
     deck = f"""* core loop gain at the held code
 {heldop.held_circuit(header, netlist, CODE)}

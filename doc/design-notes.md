@@ -391,32 +391,118 @@ output by about +0.6 mV, an estimate scaled from two units, not simulated.
 
 ## 31. Held points from op or power-up
 
-Each held point of `drift` and `line` starts from the operating point found
-by `op` from the point before. The first point, and any point whose `op`
-fails or lands off the reference level, powers the held circuit up from
-zero at its own temperature or supply and releases calibration as the
-controller does. Both starts stop now and then (an `op` from -10 C to 27 C
-failed to converge, and a 27 C power-up stopped at 7.8 us), and a point whose
-transient ends early now fails instead of reading zero.
+Each held point of `drift` and `line` started from the operating point
+found by `op` from the point before, and the first point, or any point
+whose `op` failed, powered the held circuit up from zero. Both starts
+stopped now and then, and in the CI run of that tree the `op` failed after
+gmin and source stepping wherever it was tried (psrr, noise and stab_core
+at tt and ff_hot, every line and drift point after the first); most
+power-up starts stopped between 2.7 and 13.3 us. The `op` failures came
+from the dummy units of the drawn array (note 33). The power-up stops are
+not explained: the held power-up at tt and -40 C stops at 7.649 us with the
+drawn array, with its schematic, without the dummies and with the npn
+model's quasi-saturation switched off, and runs through with a 1 ns step
+limit, so they hang on the step sequence. The held benches no longer power
+up except from their settled corner (note 34).
 
-In the CI run of this tree the op of the held circuit failed after gmin and
-source stepping wherever it was tried (psrr, noise and stab_core at tt and
-ff_hot, every line and drift point after the first), and without the kick
-follower of note 30 the same op lands in the zero-current state. Most
-power-up starts stopped between 2.7 and 13.3 us (11 of the 12 drift samples
-at their first point). In the waveforms of the tt 27 C stop, the node
-between the two series halves of the core mirror (`m1s`) fell 0.2 V a step
-to below the lower half's drain, and the DAC feed node `feed1` rose 0.38 V a
-step, while the mirror was still near off. A two-device stack alone on a
-supply ramp did not reproduce it. The held points remain the open part of
-note 7.
+## 32. Mismatch sample 7 read 2.9 % low after calibration
 
-## 32. Mismatch sample 7 reads 2.9 % low after calibration (open)
+In the CI run's drift bench of an earlier tree, mismatch sample 7 at tt
+calibrated to code 34 and then read 582.87 mV at -40 C and 583.32 mV at
+-10 C in its held points, 17 mV below 600 mV. The held circuit was a
+different die from the one that had been calibrated (note 35).
 
-In the CI run's drift bench, mismatch sample 7 at tt calibrated to code 34
-and then read 582.87 mV at -40 C and 583.32 mV at -10 C in its held points,
-17 mV below 600 mV, against the 1.5 % of row 1. The other samples stopped
-before their first reading, so it is not known how many share it. The error
-lies outside what the trim corrects (the core's own mismatch: mirror ratios,
-the npn array's rotation residue, the resistor ratio, or the kick's qs
-units); which of them is not yet traced.
+## 33. Dummy npn units end every operating point
+
+With the drawn `vref_qarray` in the netlist, the `op` of the held circuit
+failed after gmin and source stepping at tt from the settled node voltages
+of the same circuit, and printed "The temperature limiting function
+received NaN". With the schematic array it converged at once (603.55 mV).
+Of the four drawn leaves only the array did this, and only through its 16
+dummy units, whose four terminals all sit on vssa: the kit's npn13G2 VBIC
+card, with quasi-saturation (rci > 0), returns NaN for a unit that carries
+no current. With the dummies' rci at zero, or with the dummies left out,
+the same `op` converged (603.49 mV). Tying the dummies' collectors to VDDA
+did not help, since the internal and external base-collector voltages are
+still equal at zero current.
+
+A unit whose terminals share one net carries no current and loads no node,
+so the command benches drop such npn13G2 instances from their copy of the
+netlist (`heldop.idle_netlist`), for the calibration transient and the held
+points alike. The mismatch draws of the devices that follow move, which
+gives another sample of the same distribution. The layout keeps its dummy
+ring, and the decks that signoff runs unchanged (system, startup, offset)
+keep the dummies.
+
+## 34. Held points by DC sweeps from a transient state
+
+The held benches now start from a transient state of the circuit at its
+own corner, never from an `op` alone. `drift` and `line` take the last node
+voltages of their calibration transient (renamed from the system circuit
+to the held one) and hold the code. One slow rotation of the held circuit
+(40 us a state, the calibration state pinned as initial conditions) gives
+each DEM state's node voltages; each state's `op` at the calibration
+temperature and supply converges from them, and DC sweeps carry it in 1 K
+or 10 mV steps to both ends of the axis. A state's operating point does
+not start Newton in the next state: in mismatch sample 11 at tt the nine
+static states spread from 591.4 to 621.1 mV at 27 C, since one unit's area
+error appears whole at the output until the rotation averages it. A DC sweep of
+a pointer that shares the Q1 role between two units stopped in the npn
+model's NaN halfway.
+
+The static states give the period mean at each point. The rotation's own
+effect comes from one transient at the calibration temperature with the
+role rotating every microsecond: in sample 11 its mean was 600.85 mV
+against 602.45 mV for the static mean, with 0.24 mV of half ripple, and at
+the nominal tt corner, where all states are equal, 602.11 against
+603.45 mV, so the difference comes from the handovers themselves. The
+accuracy figure moves the static means by that difference and adds the
+half ripple either side.
+
+In the first sweeps every state fell by 28 mV between -1 and -2 C: a DC
+sweep gives a B source's `time` the value of the swept variable, and the
+held drive's `cal` level was written as `time < trel`. Levels with trel = 0
+no longer depend on `time`.
+
+psrr, noise and stab_core still settle the held circuit by a 100 us power-up
+at their corner, which completes at tt (27 C), ss_cold (-40 C) and ff_hot
+(125 C), and their `op` converges from it without the dummies.
+
+## 35. Held decks calibrated one die and measured another
+
+With the held points running, four of the 12 tt samples read 583.0 to
+613.1 mV after calibration (errors of 2.4 to 3.3 %), while the nominal
+corner read 602.1 mV. In sample 11 (code 37, 583.0 mV) the amplifier's
+inputs stood 3.4 mV apart in run, and a DC search of the held circuit in
+calibration flipped between codes 29 and 31, while the calibration
+transient's integration nulled at code 37.0 (slopes of -7.2 and +6.8 mV/us
+at codes 36 and 38). The kit draws mismatch per instance in netlist order,
+and vref_top places 23 kit buffers and 18 up-shifters ahead of the analog
+top, so the held deck, which started with the analog top, gave every analog
+device other draws than the calibration transient had: the code found
+belonged to another die.
+
+The held decks now place the same buffers and up-shifters ahead of the
+analog top, in the same order, with their inputs on vss
+(`heldop.front_end`). In sample 11 the DC search then flips at code 37, the
+amplifier's inputs stand -2.55 mV apart in calibration as in the
+transient, and the output reads 600.85 mV (rotating) with a 6.2 ppm/C box
+from -40 to 125 C.
+
+
+## 36. Code of the held benches from a DC search (dropped)
+
+A calibration transient of the whole circuit costs about 4.5 CPU-minutes,
+and the held benches run 21 of them in a CI run (drift at 15 corners and
+samples, line at three, model at three). A search on DC states of the held
+circuit was tried in its place: a 100 us power-up in calibration gave the
+nodeset, and each trial took an op with the amplifier's reset open, where
+the integrator stands at a rail on the side of the residue, keeping the bit
+when ea_out was below ea_ref, as the controller does. It cost 2.4
+CPU-minutes a drift run instead of 6.3, but it found code 29 at tt where
+the transient with the controller finds 31 (607.65 mV instead of 602.1 mV),
+36 instead of 37 in sample 11, and its trial op failed at ss_cold and the
+following slow rotation at ff_hot. The DC decision takes the amplifier's
+DC gain at a rail, not the slope of the integration that the comparator
+reads, so it does not stand in for the controller. The held benches keep
+the calibration transient.
