@@ -16,7 +16,7 @@ LAYOUTS     := $(wildcard layout/vref_*.py)
 GDS         := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout rules plots sim logic flow yield test pytest signoff pending cal-check review crossings rarray clean
+.PHONY: all build layout rules plots datasheet-plots sim logic flow yield test pytest signoff pending cal-check review crossings rarray clean
 
 all: build
 
@@ -47,6 +47,11 @@ rules: layout
 # Layout pictures for doc/, generated and committed with layout/plot.py
 plots: layout
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/plot.py $(GDS)
+
+# Datasheet curves from the runs under build/signoff, outside CI; the
+# system, psrr and stab_buf decks run again in build/plots (matplotlib).
+datasheet-plots: build
+	$(PYTHON) doc/plots.py
 
 rarray:
 	$(PYTHON) spice/gen_rarray.py > spice/vref_rarray.spice

@@ -1,6 +1,6 @@
-route_y -- two-port Y parameters of vref_route, port a to port b
+Two-port Y parameters of vref_route, port a to port b
 * ============================================================================
-* route_y.sp -- Y parameters and pad capacitance, 1 kHz to 10 GHz
+* route_y.sp  Y parameters and pad capacitance, 1 kHz to 10 GHz
 * ============================================================================
 * Pad capacitance of the reference: "Simulating Bondpads Using the Sonnet EM
 * Simulator" (Knochenhauer, Korndoerfer, Muehlhaus, Ellinger), equation (1)

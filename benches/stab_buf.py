@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# stab_buf.py -- vref_buf loop gain into the route's pi load
+# stab_buf.py  vref_buf loop gain into the route's pi load
 # ============================================================================
 import os
 import re

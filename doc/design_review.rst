@@ -109,7 +109,10 @@ run stands in the current tree.
      - minor
      - Both mirrors at sigma of 0.06 % or less, 2.0 mV at 3 sigma.
      - The model's sensitivity table against transistor runs.
-     - model not built
+     - ``doc/yield.md``: M2 +1 % gives -9.418 mV on the model against
+       -9.421 mV on transistors, M3 +1 % +5.984 against +5.970 mV, R2
+       +1.029 % +6.205 against +6.193 mV, amplifier input +1 mV -5.053
+       against -5.075 mV (tt, 27 C)
    * - R11
      - One Miller capacitor cannot give both an 11 kHz core loop and a
        calibration integrator that lifts 0.25 mV past the comparator's offset
@@ -191,8 +194,10 @@ runs of this tree that cover each row.
        options`` (design notes 7, 29, 30).
      - ``system`` at tt, ss_cold and ff_hot at their own temperature, -40
        and 125 C; the held points of ``drift``; ``make cal-check``.
-     - 8 of 9 ``system`` runs complete in scratch runs of this tree; ff_hot
-       at -40 C and the held points still stop (design notes 7 and 31)
+     - ff_hot at -40 C still stops in power-up; the held benches now run
+       on DC sweeps of the calibrated die (design notes 33 to 35) and stop
+       only at ss_cold, where every DC sweep of the held circuit stops
+       after its first point
    * - R17
      - Each bit's reset shorted ``ea_out`` onto ``pg_cal``, the core's live
        bias in calibration; the core current collapsed and a positive
@@ -208,12 +213,13 @@ runs of this tree that cover each row.
    * - R18
      - Completed, the drift and start-up runs would overrun CI's limit.
      - blocks every landing
-     - Held points start from the operating point of the point before, or
-       from a power-up of the held circuit, and read two whole rotation
-       periods after two of settling; six temperatures, three supplies.
+     - Held points are DC sweeps of the nine DEM states from the
+       calibration transient's last state, with one live rotation at the
+       calibration temperature (design note 34); a DC search in place of
+       the calibration transient was tried and dropped (design note 36).
      - ``drift``, ``line``; ``doc/cpu-times.md``.
-     - the CPU budget is not met; ``doc/cpu-times.md`` and
-       ``signoff/pending``
+     - the CPU budget is not met, mostly by ``startup`` (1 ms ramp, six
+       runs) and ``system``; ``doc/cpu-times.md`` and ``signoff/pending``
    * - R19
      - Rejection 25.8 dB at 100 kHz: ``pg`` follows VDDA to 3.5 % and M3
        turns that into current.
@@ -221,15 +227,19 @@ runs of this tree that cover each row.
      - ``pg`` tracking (the core mirror's gates add 15 pF from ``pg`` to
        VDDA), C_bg 40 pF at ``vbg``.
      - ``psrr`` at three corners, with its node table.
-     - CI run of 8c2a7b1: 56.47 dB at ss_cold (extracted leaves); tt and
-       ff_hot give no figure, the held op fails (design note 31)
+     - met at the three corners since the held op converges without the
+       dummy units (design note 33): 55.46, 56.47 and 55.35 dB at tt,
+       ss_cold and ff_hot in scratch runs
    * - R20
      - Core mirror devices of 64 um2 give about 0.22 % per ratio against
        the plan's 0.06 %.
      - blocks row 1
      - Each branch 1600 um2 (two 40u/20u devices in series).
      - ``drift`` over the 12 seeds.
-     - sized; no 12-seed figure yet, because the drift bench stops (R16)
+     - ``core_open`` over the 12 seeds gives 0.065 and 0.066 % per ratio
+       against 0.06 % (rows ``mirror_sigma_m2`` and ``mirror_sigma_m3``,
+       pending); the planted fault ``core_m3_finger`` is caught by
+       ``mirror_m3``
    * - R21
      - ``ready`` compares two copies of the same current, so at 125 C
        calibration started while its bias still slewed.
@@ -244,8 +254,9 @@ runs of this tree that cover each row.
      - ``drift`` reports the worst instant over the read periods and the
        ripple beside it; C_bg 40 pF (pole near 28 kHz).
      - ``drift``.
-     - bench and C_bg changed; no figure yet, because the held points stop
-       (R16)
+     - the drift bench prints the half ripple of a live rotation: 0.06 mV
+       at tt and 0.24 to 1.25 mV over 11 seeds in a scratch run, against
+       the plan's 0.5 mV (pending)
    * - R23
      - Smaller repairs: ``noise`` gave no value, ``offset.sp`` drove its
        controls from ideal sources and an ideal 50 fF load, reasons above

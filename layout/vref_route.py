@@ -1,5 +1,5 @@
 # ============================================================================
-# vref_route.py -- Riso, 1 mm shielded route and 60 um pad
+# vref_route.py  Riso, 1 mm shielded route and 60 um pad
 # ============================================================================
 import pya
 

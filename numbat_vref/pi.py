@@ -1,5 +1,5 @@
 # ============================================================================
-# pi.py -- pi model of a two-port from its Y parameters
+# pi.py  Pi model of a two-port from its Y parameters
 # ============================================================================
 """Reduce a two-port's Y parameters to a pi model and write it as a load.
 

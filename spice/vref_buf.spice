@@ -1,5 +1,5 @@
 * ============================================================================
-* vref_buf.spice -- unity-gain output buffer, hv PMOS input
+* vref_buf.spice  Unity-gain output buffer, hv PMOS input
 * ============================================================================
 * The unity-gain wire from vout to vfb is closed outside the cell, next to
 * the cell, so that a stability testbench can break the loop at that wire

@@ -1,5 +1,5 @@
 * ============================================================================
-* vref_route.spice -- Riso, 1 mm route and observation pad
+* vref_route.spice  Riso, 1 mm route and observation pad
 * ============================================================================
 * The route and pad are drawn (layout/vref_route.py) and carry no device, so
 * their capacitance comes from the extracted netlist alone. The route is

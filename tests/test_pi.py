@@ -1,5 +1,5 @@
 # ============================================================================
-# test_pi.py -- pi reduction against an exact RC two-port
+# test_pi.py  Pi reduction against an exact RC two-port
 # ============================================================================
 import subprocess
 import sys

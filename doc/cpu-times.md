@@ -32,43 +32,48 @@ A completed `system` run therefore costs about twice the plan's five
 CPU-minutes. The time points sit on the clock and DEM edges every 0.5 us, and
 each costs the PSP evaluation of about 420 MOS devices.
 
-## 2. Other benches
+## 2. Held benches
 
-| bench | run | CPU time | plan | note |
-|---|---|---|---|---|
-| `make cal-check` case | 175 us | about 2.9 min | outside CI | 21 cases at three corners took 60.6 CPU-minutes, 8.9 minutes of wall time on eight jobs |
-| `stab_core` | tt, `rshunt=1e12` | 54 s | 1 min | earlier tree: the held operating point lands in the zero-current state |
-| `psrr` | tt, `rshunt=1e12` | 450 s | 1 min | the held op fails to converge after gmin and source stepping (design note 31) |
-| `noise` | tt, `rshunt=1e12` | 459 s | 1 min | as `psrr` |
-| `drift` | tt, nominal | 5.0 to 5.9 min to the stop | 4 min | calibration transient about 4.5 min; the 27 C point stops |
-| `offset` | tt, nominal | 7 s | 1 min | real drive and load |
-| `stab_buf` | tt | about 3 s | 1 min | |
-| `route_y` | tt | about 2 s | 1 min | |
+The held benches (drift, line, model, psrr, noise, stab_core) now run the
+held circuit on DC states and short transients (design notes 33 to 35).
+A drift run costs about 4.5 CPU-minutes for its calibration transient of
+the whole circuit and about one more for the held circuit: a 320 us slow
+rotation, nine operating points with their DC temperature sweeps, and a
+57 us live rotation. A search on DC states in place of the calibration
+transient cost 2.4 CPU-minutes a run but found other codes than the
+controller (design note 36), so it was dropped. `xtrtol=7` halved the
+time of a `system` run at tt (3.9 instead of 8 CPU-minutes) but stopped
+the tt -40 C power-up at 7.64 us and both tt `startup` runs (at 598 and
+669 us), and a clock made of a smooth B source made the Icarus shim report
+time reversals; neither was kept.
 
 ## 3. Whole CI run
 
-`.ci/run` on a fresh clone of commit 8c2a7b1, with an empty HOME, took 3,142 s of
-wall time (52.4 minutes) and 20,257 s of user CPU time (337.6 CPU-minutes) on
-the 8-core machine, measured with `/usr/bin/time` around the script. The
-`spec` check of `signoff run signoff/vref.toml` took 3,092 s of it. The
-`minutes` limits of `signoff/vref.toml` bound each bench (system 30, startup
-45, drift and line 30, psrr, noise and stab_core 15).
+`.ci/run` on a fresh clone of commit e6ae8f9, with an empty HOME, took
+2,962 s of wall time (49.4 minutes) and 19,928 s of CPU time (332.1
+CPU-minutes, user and system) on the 8-core machine, measured with
+`/usr/bin/time` around the script. The `minutes` limits of
+`signoff/vref.toml` bound each bench (system 30, startup 45, drift and line
+60, model 30, psrr, noise, stab_core and flow 15).
 
 The table below gives the time of each run of that check, read from the
-timestamps of its command file and log. About eight runs shared the eight
-cores at any time, so each is close to its CPU time.
+timestamps of its command file and its log. About eight runs shared the
+eight cores at any time, so each is close to its CPU time.
 
-| bench | runs | time per run | plan | note |
-|---|---|---|---|---|
-| `system` | 9 | 8.0 to 9.1 min | 5 min | ff_hot at -40 C stopped at 10 s; ss_cold and ff_hot each run twice at their own temperature |
-| `startup` | 6 | 18.0 to 24.3 min | 5 min | all six complete |
-| `drift` | 15 | 3.8 to 5.2 min | 4 min | every run stopped in the held points, most at the first |
-| `line` | 3 | 5.4 min | 1 min | ss_cold stopped at its first point |
-| `psrr`, `noise` | 6 | 0.2 to 7.8 min | 1 min | the failing op takes 7 to 8 min |
-| `stab_core` | 3 | up to 10 min | 1 min | the failing op |
-| `offset` | 15 | about 5 s | 1 min | |
+| bench | runs | time per run | sum | plan | note |
+|---|---|---|---|---|---|
+| `startup` | 6 | 17.3 to 23.6 min | 127.8 min | 5 min | all six complete |
+| `drift` | 15 | 4.1 to 6.4 min | 83.3 min | 4 min | ss_cold and sample 4 stop in the held points |
+| `system` | 9 | 7.4 to 8.6 min | 64.1 min | 5 min | ff_hot at -40 C stops at 2.787 us; ss_cold and ff_hot each run twice at their own temperature |
+| `line` | 3 | 5.8 to 9.2 min | 21.1 min | 1 min | all three complete |
+| `model` | 3 | 4.4 to 6.7 min | 17.2 min | | ss_cold stops in the held points |
+| `stab_core` | 3 | up to 15 min | | 1 min | ff_hot runs out of its 15 minutes in the op of the opened loop |
+| `psrr`, `noise` | 6 | 0.3 to 5.3 min | 12.1 min | 1 min | |
+| `flow` | 1 | 2.0 min | 2.0 min | | two cores |
+| `offset`, `core_open` | 30 | about 5 s | 2.1 min | 1 min | |
+| `stab_buf`, `logic` | 4 | a few seconds | | 1 min | |
 
-The startup runs alone take about 130 CPU-minutes and the system runs about
-72, so the plan's 240 CPU-minutes and 45 minutes of wall time are not met
-even before the held benches complete. The time points of both sit on the
-clock and DEM edges, at about 80 a microsecond.
+The start-up runs alone take about 128 CPU-minutes and the system runs
+about 64, so the plan's 240 CPU-minutes and 45 minutes of wall time are not
+met. The time points of both sit on the clock and DEM edges, at about 80 a
+microsecond, and the 1 ms ramp of `startup` is the locked row's.

@@ -440,10 +440,11 @@ The held benches now start from a transient state of the circuit at its
 own corner, never from an `op` alone. `drift` and `line` take the last node
 voltages of their calibration transient (renamed from the system circuit
 to the held one) and hold the code. One slow rotation of the held circuit
-(40 us a state, the calibration state pinned as initial conditions) gives
-each DEM state's node voltages; each state's `op` at the calibration
-temperature and supply converges from them, and DC sweeps carry it in 1 K
-or 10 mV steps to both ends of the axis. A state's operating point does
+(the calibration state pinned as initial conditions, 80 us in the first
+state and 30 us in each further one) gives each DEM state's node voltages;
+each state's `op` at the calibration temperature and supply converges from
+them, and DC sweeps carry it in 1 K steps to both ends of the temperature
+range (supply points get one op each, below). A state's operating point does
 not start Newton in the next state: in mismatch sample 11 at tt the nine
 static states spread from 591.4 to 621.1 mV at 27 C, since one unit's area
 error appears whole at the output until the rotation averages it. A DC sweep of
@@ -464,9 +465,22 @@ sweep gives a B source's `time` the value of the swept variable, and the
 held drive's `cal` level was written as `time < trel`. Levels with trel = 0
 no longer depend on `time`.
 
-psrr, noise and stab_core still settle the held circuit by a 100 us power-up
-at their corner, which completes at tt (27 C), ss_cold (-40 C) and ff_hot
-(125 C), and their `op` converges from it without the dummies.
+At ss_cold (2.3 V, -40 C) every DC sweep of the held circuit stops after
+its first point ("timestep too small" in a unit of the array), in
+temperature and in supply, in 1 mV and 1 K steps alike, with the drawn
+array or its schematic, with `itl2=500` and with selft=0 on the units,
+while an op from the same nodeset converges. The supply axis therefore
+takes one op for every 0.1 V, which works at all three corners. In
+temperature, ops chained from the point before reached 113.75 C at ss_cold
+and then landed at 188 to 194 mV, so drift, accuracy and the model have no
+figure there. The cause is open. In the CI run of e6ae8f9 mismatch sample 4
+also had no operating point in DEM state 2.
+
+psrr and noise settle the held circuit by a 100 us power-up at their
+corner, which completes at tt (27 C), ss_cold (-40 C) and ff_hot (125 C),
+and their `op` converges from it without the dummies. stab_core's opened
+loop stops in that power-up at 13.0 us at ss_cold, and its op ran out of
+the bench's 15 minutes at ff_hot.
 
 ## 35. Held decks calibrated one die and measured another
 
