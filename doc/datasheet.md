@@ -172,7 +172,10 @@ at the corner's own temperature, from the state sweeps of the `drift` bench
 grey ones 11 of the 12 mismatch samples at tt (codes 27 to 37; sample 4
 gives no curve).
 The curves are static means and leave out the rotation shift of section 4.
-ss_cold gives no curve, and the dotted lines are the ±1.5 % limits.
+The dashed lines are the model's output after calibration from the `model`
+bench of the same run. ss_cold gives no transistor curve; there the model
+predicts 604.8 mV at -40 C rising to 609.5 mV at 125 C, above the +1.5 %
+limit. The dotted lines are the ±1.5 % limits.
 
 ### 5.2 Start-up and calibration
 
@@ -276,7 +279,7 @@ from the CI run of section 4.
 | row | limit | best figure | open because |
 |---|---|---|---|
 | 1, accuracy (mismatch) | 1.5 % | 0.19 to 1.52 % over 11 samples | sample 8 reads 607.3 mV (rotating) and sample 4 has no operating point in DEM state 2 |
-| 1, accuracy (corners) | 1.5 % | 0.47 % at tt, 0.42 % at ff_hot | every DC sweep of the held circuit stops at ss_cold |
+| 1, accuracy (corners) | 1.5 % | 0.47 % at tt, 0.42 % at ff_hot | every DC sweep of the held circuit stops at ss_cold, where the model predicts 609.5 mV at 125 C |
 | 2, drift (corners and mismatch) | 75 ppm/C | 22.6 and 12.2 ppm/C, 6.2 to 45.3 ppm/C over 11 samples | as row 1 |
 | 5, settling | 200 us | 40.8 to 134.5 us in five of six runs | ff_hot at -40 C stops in power-up at 2.787 us (design note 7) |
 | core margin | 55 deg | 81.1 deg at tt | the opened loop's power-up stops at 13.0 us at ss_cold, and its op does not finish within 15 minutes at ff_hot |

@@ -473,8 +473,11 @@ while an op from the same nodeset converges. The supply axis therefore
 takes one op for every 0.1 V, which works at all three corners. In
 temperature, ops chained from the point before reached 113.75 C at ss_cold
 and then landed at 188 to 194 mV, so drift, accuracy and the model have no
-figure there. The cause is open. In the CI run of e6ae8f9 mismatch sample 4
-also had no operating point in DEM state 2.
+figure there. The same sweep from psrr's settled state stops the same way,
+also with the hbt models at typical, while with the MOS models at typical
+(ss_cold's supply and temperature kept) it ran on past five minutes, so
+the ss MOS at 2.3 V and -40 C are involved. The cause is open. In the CI
+run of e6ae8f9 mismatch sample 4 also had no operating point in DEM state 2.
 
 psrr and noise settle the held circuit by a 100 us power-up at their
 corner, which completes at tt (27 C), ss_cold (-40 C) and ff_hot (125 C),
