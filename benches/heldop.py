@@ -13,7 +13,6 @@ supplies by DC sweeps from there.
 """
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path

@@ -160,7 +160,6 @@ def sensitivities(nominal, folder, run):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(run.parent.parent.parent / "spice" / ".spiceinit", folder / ".spiceinit")
     header, netlist = run / "header.spice", run / "cells_idle.spice"
-    k = nominal.cal_index
     slope = nominal.sensitivities()
     base_core = moved_core(folder, "base")
     base = core_point(folder, header, netlist, base_core, "base")
