@@ -5,7 +5,8 @@
 """Runs the design review's whole-circuit cases on the schematic and writes
 doc/review-cases.md. They are too long for CI and run from `make review`.
 
-  r1   drift at tt with the rotation stopped in state 0, beside live rotation
+  r1   drift at tt on one mismatch die, rotation stopped in state 0 beside
+       the period mean
   r2   code found at -40 C, output read at 125 C, beside the code found at 125 C
   r6   system at tt with the amplifier's run capacitor ten times larger
   r13  startup (1 ms ramp) at tt with +12 mV planted at the amplifier's input
@@ -136,18 +137,29 @@ def case_r2(work):
     return rows
 
 
+MISMATCH_SEED = 8
+
+
 def case_r1(work):
     run = work / "r1"
     run.mkdir(exist_ok=True)
     (run / ".spiceinit").write_text((work / ".spiceinit").read_text())
     header, netlist = held_files(run, "tt")
+
+    # one die of the kit's mismatch models, so that the units differ
+    text = header.read_text()
+    for name in ("mos_tt", "res_typ", "cap_typ", "hbt_typ"):
+        text = re.sub(rf"\b{name}$", f"{name}_mismatch", text, flags=re.MULTILINE)
+    if text.count("_mismatch") != 5:
+        sys.exit("review_cases: the corner libraries of the header were not found")
+    header.write_text(f"{text}.option seed={MISMATCH_SEED}\n")
     code, states = state_curves(run, header, netlist, 27)
     grid, means, _, _ = held_sweep.period_means(states)
     stopped = [states[0][0][t] for t in grid]
     rows = []
-    for label, curve in (("rotating, period mean", means), ("stopped in state 0", stopped)):
+    for label, curve in (("period mean of the nine states", means), ("stopped in state 0", stopped)):
         shown = [curve[grid.index(t)] for t in TEMPS]
-        rows.append(("r1", f"drift at tt, code {code}, {label}",
+        rows.append(("r1", f"drift at tt, mismatch seed {MISMATCH_SEED}, code {code}, {label}",
                      f"worst error {measure.worst_error_pct(curve):.3f} %, "
                      f"box drift {measure.box_drift_ppm(grid, curve):.1f} ppm/C, "
                      + ", ".join(f"{t} C {m * 1e3:.2f} mV" for t, m in zip(TEMPS, shown))))
@@ -168,15 +180,18 @@ def run_case(name):
 def main():
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("cases", nargs="*", default=list(CASES), choices=list(CASES))
+    parser.add_argument("cases", nargs="*", help=f"cases to run, of {', '.join(CASES)} (default: all)")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
+    unknown = [name for name in args.cases if name not in CASES]
+    if unknown:
+        parser.error(f"unknown case {', '.join(unknown)}")
     WORK.mkdir(parents=True, exist_ok=True)
     spiceinit = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (WORK / ".spiceinit").write_text(spiceinit.read_text())
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(run_case, args.cases))
+        results = list(pool.map(run_case, args.cases or list(CASES)))
 
     lines = ["# numbat-vref design review cases", "",
              "The cases below come from `make review` (benches/review_cases.py): whole-circuit",

@@ -31,9 +31,14 @@ run stands in the current tree.
        loop averages the rotation.
      - ``drift`` over the 12 seeds with rotation; a recorded run with the
        rotation stopped.
-     - ``drift`` built with live rotation; its runs stop with a timestep
-       error (design note 7), so no figure yet; the stopped-rotation run is
-       not built
+     - ``drift`` over the 12 seeds in the CI run of e6ae8f9: 0.19 to
+       1.52 % and 6.2 to 45.3 ppm/C over 11 samples (sample 4 no figure);
+       the nine static states of a sample spread by up to 68 mV at 27 C
+       before the rotation averages them. ``make review`` r1 on one
+       mismatch die (seed 8, schematic leaves): 1.387 % and 19.5 ppm/C as
+       the period mean of the nine states, 0.853 % and 38.9 ppm/C with the
+       rotation stopped in
+       state 0 (``doc/review-cases.md``)
    * - R2
      - A DAC current into a weak-inversion pair gives a trim step that scales
        with absolute temperature (0.78x at -40 C, 1.33x at 125 C).
@@ -43,7 +48,9 @@ run stands in the current tree.
      - ``offset`` at codes 0 and 63 over temperature; calibrate cold, read hot.
      - trim span at codes 0 and 63 printed by ``offset`` (15.74 mV at tt);
        the over-temperature check ran only as a block bench (-0.06 % and
-       +0.18 %); no committed bench yet
+       +0.18 %); ``make review`` r2 (calibrate at -40 C, read at 125 C)
+       stops in the power-up of its -40 C calibration at 2.74 us on the
+       schematic leaves, so no figure
    * - R3
      - The Miller capacitor kept the previous bits' charge, so each strobe
        read the sum of all residues (+1.30 mV ends at code 32, not 34).
@@ -130,8 +137,10 @@ run stands in the current tree.
      - Force-and-sense DEM switches of a few um keep the charge small;
        live-rotation transients at the sweep ends are to be added.
      - ``drift`` and ``line`` with live rotation.
-     - ``drift`` and ``line`` average live rotation over whole periods;
-       ``line`` 1.04 mV at tt
+     - ``drift`` takes the shift and ripple of one live rotation at the
+       calibration temperature beside the static DEM states (design note
+       34): shift -1.33 mV and half ripple 0.06 mV at tt in the CI run of
+       e6ae8f9; ``line`` 0.24 mV at tt
    * - R13
      - ``ready`` sensed core current only, so a slow ramp could be calibrated
        while the amplifier was starved.
@@ -141,7 +150,7 @@ run stands in the current tree.
      - ``startup`` with a planted amplifier offset.
      - ``ready`` needs the replica's current and the kick off; ``make
        review`` r13 (+12 mV planted, 1 ms ramp, tt) ended at 603.8 mV on
-       the earlier tree and stopped at 635.6 us on this one (design note 7)
+       an earlier tree and stops at 635.6 us since (design note 7)
    * - R14
      - With an NMOS second stage the Miller capacitor ties ``pg`` to ground
        above the dominant pole, so C_pg cannot hold the mirrors' source-gate
