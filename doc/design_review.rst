@@ -37,8 +37,7 @@ run stands in the current tree.
        before the rotation averages them. ``make review`` r1 on one
        mismatch die (seed 8, schematic leaves): 1.387 % and 19.5 ppm/C as
        the period mean of the nine states, 0.853 % and 38.9 ppm/C with the
-       rotation stopped in
-       state 0 (``doc/review-cases.md``)
+       rotation stopped in state 0 (``doc/review-cases.md``)
    * - R2
      - A DAC current into a weak-inversion pair gives a trim step that scales
        with absolute temperature (0.78x at -40 C, 1.33x at 125 C).
