@@ -523,3 +523,26 @@ following slow rotation at ff_hot. The DC decision takes the amplifier's
 DC gain at a rail, not the slope of the integration that the comparator
 reads, so it does not stand in for the controller. The held benches keep
 the calibration transient.
+
+## 37. Core mirror sigma at its budget in the mismatch run
+
+The `core_open` bench opens the core loop at `pg` and reads the mirror
+ratios where va = vb, with every drain at its own operating voltage. Over
+the 12 seeds at tt in the CI run of e6ae8f9 it gives 0.0646 % (M2/M1) and
+0.0661 % (M3/M1) at 1 sigma, against the 0.06 % of each ratio, and the
+model's block decks give 0.0647 and 0.0689 % over 11 seeds. The systematic
+ratios read 0 at every corner. Twelve samples give the sigma to about
+20 %, so the mirror sits at its budget rather than clearly over it. With
+sigma falling as 1/sqrt(area), about 1,950 um2 a branch instead of
+1,600 um2 would bring 0.066 % to 0.06 % (open).
+
+## 38. Where the calibrated output sits at tt
+
+The model splits its 603.67 mV at tt and 27 C (scratch run of the model
+bench) into the ideal bracket (596.30 mV), the rest of the core (+5.72 mV,
+mostly the npn13G2 delta VBE at 1:8, which is 2.4 % above VT ln 8 at 27 C,
+1.3 % at -40 C and 4.1 % at 125 C, with 0.35 mV from the start-up block's
+qs units), the residue after calibration (+1.26 mV, -0.249 mV times
+g = -5.05) and the buffer (+0.40 mV). At ss_cold the model puts the
+calibrated output at 609.46 mV at 125 C, against the 609 mV edge of row 1;
+the held sweeps give no transistor figure there (note 34).
