@@ -80,11 +80,12 @@ end
 * ratios at balance
 let ratio2 = i2 / i1
 let ratio3 = i3 / i1
-let i1_bal = 0
-let ratio2_bal = 0
-let ratio3_bal = 0
-let vbg_bal = 0
-let vout_bal = 0
+* A failed measure keeps its starting value of -1.
+let i1_bal = -1
+let ratio2_bal = -1
+let ratio3_bal = -1
+let vbg_bal = -1
+let vout_bal = -1
 meas dc i1_bal find i1 at=vsg_bal
 meas dc ratio2_bal find ratio2 at=vsg_bal
 meas dc ratio3_bal find ratio3 at=vsg_bal
@@ -92,6 +93,22 @@ meas dc vbg_bal find v(vbg) at=vsg_bal
 meas dc vout_bal find v(vout) at=vsg_bal
 if i1_bal < 0.5e-6
   echo "core_open: the balance point carries less than 0.5 uA"
+  quit 1
+end
+if ratio2_bal < 0
+  echo "core_open: no M2 ratio at the balance point"
+  quit 1
+end
+if ratio3_bal < 0
+  echo "core_open: no M3 ratio at the balance point"
+  quit 1
+end
+if vbg_bal < 0
+  echo "core_open: no vbg at the balance point"
+  quit 1
+end
+if vout_bal < 0
+  echo "core_open: no buffer output at the balance point"
   quit 1
 end
 let m2_pct = 100 * (ratio2_bal - 1)
