@@ -90,7 +90,8 @@ period means.
 At ss_cold the held circuit's operating point at -40 C gave 604.451 mV in
 DEM state 0, and its temperature sweep then stopped at its first point with
 no operating point, so that run gives no err_mv. At tt the model stays 0.20
-to 0.33 mV above the transistors over the whole range.
+to 0.33 mV above the transistors over the whole range. The CI run of e6ae8f9 gave the same err_mv at tt and ff_hot and none at
+ss_cold.
 
 A later tt run, whose held points took the code from a DC search on the
 held circuit in calibration instead of the transient, found code 29 and
