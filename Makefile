@@ -59,7 +59,7 @@ rarray:
 # ---------------------------------------------------------------------------
 # simulation
 # ---------------------------------------------------------------------------
-sim: build
+sim: build layout
 	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER)
 
 # Controller benches and the stock flow by hand; the sign-off runs both

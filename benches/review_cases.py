@@ -174,7 +174,10 @@ def run_case(name):
     try:
         return CASES[name](WORK)
     except SystemExit as stop:
-        return [(name, "see build/review", f"run failed: {stop}")]
+        # The record is committed, so the message names the run folder
+        # relative to the checkout and no path of the machine it ran on.
+        message = str(stop).replace(f"{ROOT}/", "")
+        return [(name, "see build/review", f"run failed: {message}")]
 
 
 def main():

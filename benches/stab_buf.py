@@ -25,17 +25,19 @@ stab_buf -- vref_buf loop gain into the pi load and 2 pF
 .include {netlist}
 .include {pi_load}
 
-* ---- supply and bias, diode copy of the core unit ----
+* ---- supplies, the buffer's apart for its current ----
 vsup   vdda  0     {{vdd}}
-ibias  pg    0     4u
-xbias  pg    pg    vdda  vdda  sg13_hv_pmos w=8u l=8u ng=1
+vsupb  vddb  0     {{vdd}}
 
-* ---- input at the bandgap level, through R2 of the core ----
-vbg    vbg   0     0.6
-rsrc   vbg   vin   150k
+* ---- core output branch, from vref_core ----
+* The M1 branch runs as a diode at the core's branch current and sets pg;
+* M3 feeds R2 of the resistor array with C_bg, as in the core.
+ibias  pg    0     4u
+{branch}
+xres   0     0     0     vbg   0     vref_rarray
 
 * ---- buffer with the loop probe between vout and vfb ----
-xbuf   vdda  0     pg    vin   vout  vfb   vref_buf
+xbuf   vddb  0     pg    vbg   vout  vfb   vref_buf
 vinj   vfb   vout  dc 0 ac 1
 iinj   0     vout  dc 0 ac 0
 
@@ -47,15 +49,23 @@ xcons  far   0     cap_cmim w=36.46u l=36.46u
 set num_threads=1
 
 * ---- operating point ----
+* The core sets its branch current so that vbg stands near 600 mV at every
+* corner; one correction of ibias from a first op puts vbg there.
+op
+let ibias_fit = 4e-6*0.6/v(vbg)
+alter @ibias[dc] = ibias_fit
 op
 let vos_mv = (v(vout) - v(vbg))*1e3
-let ibuf_ua = -i(vsup)*1e6 - 4
+let vbg_mv = v(vbg)*1e3
+let ibuf_ua = -i(vsupb)*1e6
+echo "vbg_mv = $&vbg_mv"
 echo "vos_mv = $&vos_mv"
 echo "ibuf_ua = $&ibuf_ua"
 
 * ---- voltage injection ----
 ac dec 40 1 1g
 let tv = -v(vout)/v(vfb)
+set voltage_plot = $curplot
 
 * ---- current injection ----
 alter vinj acmag=0
@@ -66,7 +76,7 @@ let ir = -i(vinj)
 let ti = (1 - ir)/ir
 
 * ---- loop gain ----
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t = ({{$voltage_plot}}.tv*ti - 1)/({{$voltage_plot}}.tv + ti + 2)
 let t_db = db(t)
 let t_deg = 180*cph(t)/pi
 let loop_dc_db = t_db[0]
@@ -82,6 +92,26 @@ echo "pm_deg = $&pm_deg"
 
 .end
 """
+
+
+# Output branch of the core: M1 as the pg diode, M3 into vbg, the cascode
+# bias and the capacitors on pg and vbg.
+BRANCH = ("xm1a", "xm1b", "xm1c", "xm3a", "xm3b", "xm3c", "xmb1", "xmb2", "xmb3",
+          "xmb4", "xcpg", "xcbg1", "xcbg2", "xcbg3", "xcbg4", "xwl_pcas", "xwl_nbias")
+
+
+def core_branch():
+    """The BRANCH lines of vref_core, with va on pg and vssa on ground."""
+    lines = {}
+    for line in (ROOT / "spice" / "vref_core.spice").read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0] in BRANCH:
+            nodes = {"va": "pg", "vssa": "0"}
+            lines[fields[0]] = " ".join(nodes.get(field, field) for field in fields)
+    missing = [name for name in BRANCH if name not in lines]
+    if missing:
+        fail(f"vref_core has no {', '.join(missing)}")
+    return "\n".join(lines[name] for name in BRANCH)
 
 
 def fail(message):
@@ -141,9 +171,10 @@ def main():
 
     # ---- loop gain ----
     loop_deck = folder / "stab_buf.sp"
-    loop_deck.write_text(LOOP_DECK.format(header=header, netlist=netlist, pi_load="route_pi.spice"))
+    loop_deck.write_text(LOOP_DECK.format(header=header, netlist=netlist, pi_load="route_pi.spice",
+                                        branch=core_branch()))
     loop = run_ngspice(loop_deck, folder)
-    require(loop, ["vos_mv", "ibuf_ua", "loop_dc_db", "loop_dc_re", "ugf_hz", "pm_deg"], loop_deck.name)
+    require(loop, ["vbg_mv", "vos_mv", "ibuf_ua", "loop_dc_db", "loop_dc_re", "ugf_hz", "pm_deg"], loop_deck.name)
     if loop["loop_dc_re"] <= 0:
         fail("loop gain is not positive at DC, so the feedback is not negative")
 
@@ -152,7 +183,7 @@ def main():
     print(f"r_series_ohm = {fit.r_series:.6g}")
     print(f"c_p1_ff = {fit.c_p1 * 1e15:.6g}")
     print(f"c_p2_ff = {fit.c_p2 * 1e15:.6g}")
-    for name in ("vos_mv", "ibuf_ua", "loop_dc_db", "ugf_hz", "pm_deg"):
+    for name in ("vbg_mv", "vos_mv", "ibuf_ua", "loop_dc_db", "ugf_hz", "pm_deg"):
         print(f"{name} = {loop[name]:.6g}")
 
 

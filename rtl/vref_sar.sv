@@ -118,8 +118,14 @@ module vref_sar (
           end
         end
 
+        // The pointer shifts in a zero and reloads unit 0 after unit 8, so
+        // a state with two units or none in the Q1 role (an upset) is
+        // cleared within one period.
         RUN: begin
-          sel <= {sel[7:0], sel[8]};
+          if (sel[8] || sel == 9'd0)
+            sel <= SEL_START;
+          else
+            sel <= {sel[7:0], 1'b0};
         end
 
         default: begin

@@ -26,9 +26,9 @@ xdio   dio   dio   vssa  vssa  sg13_hv_nmos w=24u l=16u ng=2
 xmir   vout  dio   vssa  vssa  sg13_hv_nmos w=24u l=16u ng=2
 
 * ---- input filter ----
-* vin comes from R2 (150 kohm). Left bare, the input gate follows the tail at
-* MHz and the phase margin falls to 25 degrees, so 2 pF holds vin down and
-* the margin no longer rests on the capacitance of the source.
+* vin comes from R2 (about 140 kohm) with C_bg in the core. Driven from R2
+* alone, the input gate followed the tail at MHz and the phase margin fell to
+* 25 degrees, so 2 pF in the cell holds vin down whatever the source.
 xcin   vin   vssa  cap_cmim w=36.46u l=36.46u
 
 .ends vref_buf

@@ -262,6 +262,59 @@ module vref_sar_tb;
   endtask
 
   // ---------------------------------------------------------------------------
+  // upset of the DEM pointer
+  // ---------------------------------------------------------------------------
+  // A sequence runs into run, then the pointer flops are forced to upset for
+  // one clock. Within one period sel must be back on unit 0 and then rotate
+  // one-hot through every unit, with done and the code untouched.
+  logic [8:0] upset_sel;
+
+  task automatic run_upset(input string name, input logic [8:0] upset);
+    logic [5:0] final_code = ideal_code(1.3);
+    logic [8:0] last_sel;
+    int         recovered  = -1;
+
+    case_name = name;
+    errors    = 0;
+
+    @(negedge clk);
+    rst_n            = 1'b0;
+    ready            = 1'b0;
+    analog.offset_mv = 1.3;
+    @(negedge clk);
+    rst_n = 1'b1;
+    ready = 1'b1;
+    for (int e = 0; e <= RUN_EDGE + 4; e++)
+      @(posedge clk);
+
+    @(negedge clk);
+    upset_sel = upset;
+    force dut.sel = upset_sel;
+    @(posedge clk);
+    #1 release dut.sel;
+
+    for (int e = 1; e <= 3 * UNITS; e++) begin
+      last_sel = sel;
+      @(posedge clk);
+      #1;
+      if (done !== 1'b1 || code !== final_code)
+        report($sformatf("edge %0d after the upset: done %b code %0d, expected 1 and %0d", e, done, code, final_code));
+      if (recovered < 0 && sel === SEL_START)
+        recovered = e;
+      else if (recovered >= 0 && sel !== {last_sel[7:0], last_sel[8]})
+        report($sformatf("edge %0d after the upset: sel %b after %b, not the next unit", e, sel, last_sel));
+    end
+    if (recovered < 0 || recovered > UNITS)
+      report($sformatf("sel not back on unit 0 within %0d edges of the upset %b", UNITS, upset));
+
+    cases++;
+    if (errors != 0) begin
+      failures++;
+      $display("MISS %s: %0d mismatches", name, errors);
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
   // cases
   // ---------------------------------------------------------------------------
   localparam int LONG_RUN  = RUN_EDGE + 6 * UNITS;
@@ -300,6 +353,13 @@ module vref_sar_tb;
     start_failures = failures;
     run_case("rotation", 1.3, NONE, 0, 0, 0.0, LONG_RUN);
     $display("rotation: 1 case, %0d missed", failures - start_failures);
+
+    // pointer upsets in run
+    start_failures = failures;
+    run_upset("two units in the Q1 role", 9'b000010001);
+    run_upset("two units, one of them unit 8", 9'b100000100);
+    run_upset("no unit in the Q1 role", 9'b000000000);
+    $display("pointer upsets: 3 cases, %0d missed", failures - start_failures);
 
     // loss of ready, mid-sequence and in run
     start_failures = failures;
