@@ -546,3 +546,34 @@ qs units), the residue after calibration (+1.26 mV, -0.249 mV times
 g = -5.05) and the buffer (+0.40 mV). At ss_cold the model puts the
 calibrated output at 609.46 mV at 125 C, against the 609 mV edge of row 1;
 the held sweeps give no transistor figure there (note 34).
+
+## 39. DEM pointer with no way back from an upset
+
+The pointer rotated as a ring (`sel <= {sel[7:0], sel[8]}`), so a state
+with two units or none in the Q1 role, after a supply glitch or a single
+upset of its flops, would have rotated for ever with `done` high and the
+output far off. The pointer now shifts in a zero and reloads unit 0 after
+unit 8, or whenever it holds no unit, so any upset clears within one
+period. The controller's bench forces three such states in run
+(`000010001`, `100000100`, `000000000`): with the ring each stays
+unrecovered after nine clocks, with the reload each is back on unit 0
+within nine clocks and rotates one-hot from there (`make logic`).
+
+## 40. Buffer margin bench without the core's source
+
+`stab_buf` drove the buffer from an ideal 0.6 V source through 150 kohm
+with no capacitance and biased it from an ideal diode, while in the circuit
+`vin` is `vbg`, fed by M3 into R2 with the 40 pF of C_bg. The planted fault
+that removed the buffer's 2 pF input capacitor was caught only because the
+bench lacked C_bg. The bench now takes the core's M1 (as the `pg` diode at
+the branch current), M3 with its cascode bias, C_pg and C_bg from
+`vref_core` and R2 from the resistor array, with one correction of the
+branch current that puts `vbg` at 600 mV. At tt, ss_cold and ff_hot
+(scratch runs of `signoff sim ... stab_buf`) the margin is 67.5, 69.0 and
+65.9 degrees, and without the 2 pF it is 67.5, 69.0 and 65.9 degrees, so
+that capacitor no longer sets the margin in the circuit. None of the size
+slips tried on the buffer lowered the margin (a ten times wider input pair
+gave 62 degrees, a longer or wider load mirror, a smaller or larger tail
+and 2 pF at `vout` or at the mirror node all gave 62 to 107 degrees), so
+the planted buffer fault is now the load mirror's gate taken from the
+output side, which turns the feedback positive.
