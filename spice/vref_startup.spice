@@ -19,22 +19,24 @@ xmsn1 nsen nsen vssa vssa sg13_hv_nmos w=1u l=8u ng=1
 * a low-current state where both npn sides are off, va = vb = I*R1 and the
 * loop has no gain. rpu lifts the kick node and only qs release it: four npn
 * units whose base sits on vq2 (the eight Q2 units' node), so the kick stays
-* on until Q2 itself conducts. A resistor holds the kick at VDDA from the
-* first millivolts of the ramp. The series stack of long hv PMOS it replaces
-* was deep in subthreshold at VDDA near 1 V and -40 C, its inner nodes were
-* set by leakage alone and jumped between time steps, and the ff_hot power-up
+* on until Q2 itself conducts. Two qs units left the kick on at -40 C.
+*
+* The pull-up is a resistor, so the kick node follows VDDA from the start of
+* the ramp. A series stack of long hv PMOS with their gates on vssa was deep
+* in subthreshold at VDDA near 1 V and -40 C, its inner nodes were set by
+* leakage alone and jumped between time steps, and the ff_hot power-up
 * stopped there. rpu carries about 350 nA into the saturated qs at 3.3 V and
 * 27 C, as the stack did, and 160 to 610 nA over the corners. Its TC of
-* -2300 ppm/K raises the current with the PTAT current that qs can sink, so
-* the release point moves less with temperature than the stack's did. With
-* two qs units a stronger pull-up left the kick on at -40 C. Self-heating is
-* off, as in the core's units. Their base current (about 5 nA at 27 C) adds
-* to R0's current and moves the output by about +0.35 mV, a fixed term.
-* mk sinks up to about 8 uA, so pg leaves VDDA within a few us although C_pg
-* and the amplifier's run capacitor (about 32 pF together) sit on it in
-* calibration. A 1u/4u kick stopped the transient (npn13G2 timestep) at
-* 125 C; 1u/60u was too slow at 125 C.
-xrpu  vdda kick  vssa rhigh w=0.5u l=94u b=29               ; 30 legs, about 9.3 Mohm at 27 C
+* -2300 ppm/K raises the current at 125 C, where Q2 and so qs carry more.
+* The node lags VDDA by about 1.5 us on the resistor's own capacitance.
+*
+* Self-heating is off on qs, as in the core's units. Their base current
+* (about 5 nA at 27 C) adds to R0's current and moves the output by about
+* +0.35 mV, a fixed term. mk sinks up to about 8 uA, so pg leaves VDDA within
+* a few us although C_pg and the amplifier's run capacitor (about 32 pF
+* together) sit on it in calibration. A 1u/4u kick stopped the transient
+* (npn13G2 timestep) at 125 C; 1u/60u was too slow at 125 C.
+xrpu  vdda kick  vssa rhigh w=0.5u l=94u b=29  ; minimum width, 30 legs, 9.3 Mohm: 350 nA at 3.3 V
 xqs1  kick vq2   vssa vssa npn13G2 Nx=1 selft=0  ; 1 of 4, sinks the pull-up once Q2 runs
 xqs2  kick vq2   vssa vssa npn13G2 Nx=1 selft=0  ; 2 of 4, sinks the pull-up once Q2 runs
 xqs3  kick vq2   vssa vssa npn13G2 Nx=1 selft=0  ; 3 of 4, sinks the pull-up once Q2 runs
