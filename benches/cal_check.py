@@ -7,7 +7,8 @@
 and compares the final code with the ideal one. The forced source adds to
 the amplifier's own offset; the ideal code is the code found with no forced
 offset plus the forced offset over the DAC step at the run's own bias.
-Writes doc/cal-check.md.
+The residue is va - vb in run, averaged over two rotation periods, and must
+lie within half a step either side of zero. Writes doc/cal-check.md.
 
 Usage: python3 benches/cal_check.py [--corner tt|ss_cold|ff_hot ...]
 """
@@ -28,7 +29,9 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ng
 OFFSETS_MV = (0.0, 1.3, 3.1, -1.6, -2.6, 14.0, -14.0)
 STEP_MV = 0.499
 UNIT_A = 4e-6
-STOP_US = 175
+STOP_US = 200
+WINDOW_US = 18
+SETTLE_US = 12
 LEAVES = ("vref_qarray", "vref_rarray", "vref_dac", "vref_cmp", "vref_buf",
           "vref_startup", "vref_lsup", "vref_route")
 
@@ -81,7 +84,7 @@ def run_case(corner, offset_mv, work):
     pair.write_text(forced_pair(offset_mv))
     deck = work / f"cal_{name}.sp"
     preamble = f"{header(corner)}\n{leaves}\n.include {pair}"
-    deck.write_text(heldop.calibration_deck(preamble, STOP_US))
+    deck.write_text(residue_deck(heldop.calibration_deck(preamble, STOP_US)))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True,
                             text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     (work / f"cal_{name}.log").write_text(result.stdout + result.stderr)
@@ -89,14 +92,43 @@ def run_case(corner, offset_mv, work):
     code = re.search(r"^cal_code = (\S+)", result.stdout, re.MULTILINE)
     vsg = re.search(r"^cal_vsg = (\S+)", result.stdout, re.MULTILINE)
     end = re.search(r"^cal_end_us = (\S+)", result.stdout, re.MULTILINE)
+    residue = re.search(r"^cal_residue_mv = (\S+)", result.stdout, re.MULTILINE)
+    done_us = re.search(r"^cal_done_us = (\S+)", result.stdout, re.MULTILINE)
     if not done or not code or not vsg or not end or float(done.group(1)) < 0.5:
         return None
     # done latches the code, so a transient that stops after done still ends
-    # in the final code; the stop is noted beside it.
+    # in the final code; the stop is noted beside it and the residue is not read.
     note = ""
+    residue_mv = None
     if float(end.group(1)) < STOP_US - 0.5:
         note = f"transient stopped at {float(end.group(1)):.1f} us, after done"
-    return int(round(float(code.group(1)))), float(vsg.group(1)), note
+    elif not residue or not done_us or float(residue.group(1)) > 1e8:
+        note = "residue measure did not run"
+    elif float(done_us.group(1)) > STOP_US - WINDOW_US - SETTLE_US:
+        note = f"done at {float(done_us.group(1)):.1f} us leaves no settled run window"
+    else:
+        residue_mv = float(residue.group(1))
+    return int(round(float(code.group(1)))), float(vsg.group(1)), note, residue_mv
+
+
+def residue_deck(deck):
+    """Adds va - vb over the last two rotation periods and the time of done."""
+    keep = "save v(done) "
+    if keep not in deck or "\nlet n = length(time) - 1\n" not in deck:
+        sys.exit("cal_check: the calibration deck has no save line or end index to extend")
+    deck = deck.replace(keep, "save v(xtop.xana.va) v(xtop.xana.vb) v(done) ", 1)
+    return deck.replace("\nlet n = length(time) - 1\n", f"""
+let n = length(time) - 1
+let residue = 1e9
+let done_at = 1e9
+let vin = v(xtop.xana.va) - v(xtop.xana.vb)
+meas tran residue avg vin from={STOP_US - WINDOW_US}u to={STOP_US}u
+meas tran done_at when v(done)=0.5 rise=1
+let cal_residue_mv = residue*1000
+let cal_done_us = done_at*1e6
+echo "cal_residue_mv = $&cal_residue_mv"
+echo "cal_done_us = $&cal_done_us"
+""", 1)
 
 
 def trim_step(corner, vsg, work):
@@ -155,7 +187,7 @@ def main():
             results = list(pool.map(lambda mv: run_case(corner, mv, work), offsets))
         if results[0] is None:
             for offset_mv in offsets:
-                rows.append((corner, offset_mv, "-", "-", "-", "no base code (run failed or done low)"))
+                rows.append((corner, offset_mv, "-", "-", "-", "-", "no base code (run failed or done low)"))
                 failures += 1
             continue
         base, vsg, _ = results[0]
@@ -163,30 +195,39 @@ def main():
         step = STEP_MV * unit * rs / (UNIT_A * rs_tt)
         for offset_mv, result in zip(offsets, results):
             if result is None:
-                rows.append((corner, offset_mv, "-", "-", f"{step:.3f}", "no code (run failed or done low)"))
+                rows.append((corner, offset_mv, "-", "-", f"{step:.3f}", "-", "no code (run failed or done low)"))
                 failures += 1
                 continue
-            code, note = result[0], result[2]
+            code, note, residue_mv = result[0], result[2], result[3]
             ideal = round(base + offset_mv / step)
-            verdict = "pass" if abs(code - ideal) <= 1 else "FAIL"
+            centred = residue_mv is not None and abs(residue_mv) <= step / 2
+            verdict = "pass" if abs(code - ideal) <= 1 and centred else "FAIL"
             failures += verdict != "pass"
             if note:
                 verdict += f" ({note})"
-            rows.append((corner, offset_mv, ideal, code, f"{step:.3f}", verdict))
+            shown = "-" if residue_mv is None else f"{residue_mv:+.3f}"
+            rows.append((corner, offset_mv, ideal, code, f"{step:.3f}", shown, verdict))
 
     lines = ["# numbat-vref calibration check", "",
              "The table below comes from `make cal-check` (benches/cal_check.py): the whole",
              "circuit as schematic, with its controller, and a forced offset source with",
              "10 kohm in series at the inverting gates of the amplifier's input pair. The",
              "ideal code is the code found with no forced offset plus the forced offset over",
-             "the DAC step; a code within one of it passes. The step is the offset",
+             "the DAC step. The step is the offset",
              f"bench's {STEP_MV} mV (tt, 4 uA unit) scaled by Rs times the unit current",
              "that the run itself settles to at its corner, since the trim is Rs times",
              "the DAC current.", "",
-             "| corner | forced offset (mV) | ideal code | final code | step (mV) | result |",
-             "|---|---|---|---|---|---|"]
-    for corner, offset_mv, ideal, code, step, verdict in rows:
-        lines.append(f"| {corner} | {offset_mv:+.1f} | {ideal} | {code} | {step} | {verdict} |")
+             "The residue is va - vb in run, averaged over the last "
+             f"{WINDOW_US} us of a {STOP_US} us",
+             "transient (two rotation periods). The search keeps the highest code left on",
+             "the cmp = 0 side, and the DAC's half leg moves the run trim half a step",
+             "beyond it, so the residue must lie within half a step of zero. A case passes",
+             "when its code is within one of the ideal code and its residue is within half",
+             "a step.", "",
+             "| corner | forced offset (mV) | ideal code | final code | step (mV) | residue (mV) | result |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, offset_mv, ideal, code, step, residue, verdict in rows:
+        lines.append(f"| {corner} | {offset_mv:+.1f} | {ideal} | {code} | {step} | {residue} | {verdict} |")
     lines += ["", f"Corners run: {', '.join(args.corner)}. Corners not listed were not run.", ""]
     (ROOT / "doc" / "cal-check.md").write_text("\n".join(lines))
     print("\n".join(lines))

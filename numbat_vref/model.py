@@ -28,6 +28,7 @@ DEM_STATES = 9
 CODE_BITS = 6
 CODE_START = 32
 CODE_MAX = 63
+SEARCH_SHIFT = -0.5
 VREF_NOMINAL = 0.600
 CURRENT_UNIT = 1e-6
 NOISE_GAMMA = 2.0 / 3.0
@@ -53,8 +54,10 @@ class Parameters:
     vbe is indexed [current level][temperature][unit]. The core values are
     taken at balance at core_temps: mirror ratios less one, the start-up
     block's draw on vq2, the buffer offset and the mirror's gm. code32 is
-    E = va - vb at code 32; trim0 and trim63 are the trim at codes 0 and 63
-    against the centre between codes 31 and 32.
+    E = va - vb at code 32 in run; trim0 and trim63 are the trim at codes 0
+    and 63 against the centre between codes 31 and 32. The DAC's half leg sits
+    on the other side during the search, which therefore sees the run trim of
+    the code less half a step (SEARCH_SHIFT).
     """
     corner: str
     temp_cal: float
@@ -352,13 +355,16 @@ class Model:
         """E = va - vb at each temperature with the trim at code."""
         return self.code32 + self.trim_step * (code - CODE_START)
 
+    def search_error(self, code, offset=0.0):
+        """E seen by the search at the calibration temperature, half leg on the search side."""
+        k = self.cal_index
+        return (self.code32[k] + offset + self.trim_step[k] * (code + SEARCH_SHIFT - CODE_START)
+                + self.parameters.comparator_offset)
+
     def calibrate(self, offset=0.0):
         """Code of the controller at the calibration temperature; offset adds to Vos."""
-        k = self.cal_index
-        sense = np.sign(self.trim_step[k])
-        residue = lambda code: (self.code32[k] + offset + self.trim_step[k] * (code - CODE_START)
-                                + self.parameters.comparator_offset)
-        return int(successive_approximation(residue, sense))
+        sense = np.sign(self.trim_step[self.cal_index])
+        return int(successive_approximation(lambda code: self.search_error(code, offset), sense))
 
     def residual(self, code=None):
         """E after calibration at the calibration temperature."""

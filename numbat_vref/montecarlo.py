@@ -107,7 +107,9 @@ def run(nominal, spread, count, seed=1):
 
     k = nominal.cal_index
     step = nominal.trim_step[k]
-    residue = lambda code: nominal.code32[k] + offset[:, 0] + step * (code - model.CODE_START) + np.ravel(comparator)
+    residue = lambda code: (nominal.code32[k] + offset[:, 0]
+                            + step * (code + model.SEARCH_SHIFT - model.CODE_START)
+                            + np.ravel(comparator))
     codes = model.successive_approximation(residue, np.sign(step))
     error = (nominal.code32[index] + offset
              + nominal.trim_step[index] * (codes[:, None] - model.CODE_START))

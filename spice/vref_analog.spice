@@ -17,7 +17,8 @@ xcore vdda vss pg va vb vq2 vbg
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vref_core
 xea   vdda vss va vb pg ea_ref ea_out trimp trimn cal calb irst irstb kick vref_ea
-xdac  vdda vss pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 vref_dac
+xdac  vdda vss pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 cal calb
++ vref_dac
 
 * ---------------------------------------------------------------------------
 * calibration and start-up

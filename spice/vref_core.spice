@@ -10,18 +10,19 @@
 * mirror, 4 uA a branch
 * ---------------------------------------------------------------------------
 * Each ratio error reaches the output through R2 and is never calibrated, so
-* each branch is sized for a ratio sigma of about 0.05 %: 1600 um2, 25 times
-* the 8u/8u unit of the other pg mirrors at the same W/L and Vsg. Each branch
-* is two 40u/20u devices in series, because the kit's hv models put the node
-* between two devices longer than about 30 um at several volts outside the
-* rails. Their gate capacitance, about 5 pF a branch, adds to C_pg. The
-* cascodes hold the three drains (va, vb, vbg) at equal source-drain voltage.
-xm1a m1s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4  ; upper half, 800 um2
-xm1b m1d pg   m1s  vdda sg13_hv_pmos w=40u l=20u ng=4  ; lower half, W/L 1 in all
-xm2a m2s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4  ; upper half, 800 um2
-xm2b m2d pg   m2s  vdda sg13_hv_pmos w=40u l=20u ng=4  ; lower half, W/L 1 in all
-xm3a m3s pg   vdda vdda sg13_hv_pmos w=40u l=20u ng=4  ; upper half, 800 um2
-xm3b m3d pg   m3s  vdda sg13_hv_pmos w=40u l=20u ng=4  ; lower half, W/L 1 in all
+* each branch is sized for a ratio sigma inside 0.06 %: 2025 um2, about 32
+* times the 8u/8u unit of the other pg mirrors at the same W/L and Vsg. At
+* 1600 um2 the mismatch run gave 0.066 %. Each branch is two 45u/22.5u
+* devices in series, because the kit's hv models put the node between two
+* devices longer than about 30 um at several volts outside the rails. Their
+* gate capacitance, about 6.3 pF a branch, adds to C_pg. The cascodes hold
+* the three drains (va, vb, vbg) at equal source-drain voltage.
+xm1a m1s pg   vdda vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; upper half, 1012.5 um2
+xm1b m1d pg   m1s  vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; lower half, W/L 1 in all
+xm2a m2s pg   vdda vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; upper half, 1012.5 um2
+xm2b m2d pg   m2s  vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; lower half, W/L 1 in all
+xm3a m3s pg   vdda vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; upper half, 1012.5 um2
+xm3b m3d pg   m3s  vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; lower half, W/L 1 in all
 xm1c va  pcas m1d  vdda sg13_hv_pmos w=8u l=2u ng=1
 xm2c vb  pcas m2d  vdda sg13_hv_pmos w=8u l=2u ng=1
 xm3c vbg pcas m3d  vdda sg13_hv_pmos w=8u l=2u ng=1
@@ -96,7 +97,7 @@ xsb8b b8 selb8 vq2 vssa sg13_hv_nmos w=4u l=0.45u ng=1
 * ---------------------------------------------------------------------------
 * capacitors
 * ---------------------------------------------------------------------------
-* C_pg holds the mirrors' source-gate voltage against VDDA ripple; the 15 pF
+* C_pg holds the mirrors' source-gate voltage against VDDA ripple; the 19 pF
 * of the core mirror's own gates adds to the 8 pF drawn here. C_bg with
 * R2 (about 140 kohm) filters the rotation ripple at vbg, outside the loop.
 * The rotation repeats every 9 us, so 40 pF (5.6 us) cuts its 111 kHz

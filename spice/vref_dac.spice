@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt vref_dac vdda vssa pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3
-+ db4 db5
++ db4 db5 cal calb
 
 * -----------------------------------------------------------------------------
 * Ladder feed
@@ -38,9 +38,17 @@ xlink0  node0  pg  node1  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; R link
 xleg0a  leg0m  pg  node0  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; bit 0, I/64
 xleg0b  leg0   pg  leg0m  vdda  sg13_hv_pmos w=8u l=8u ng=1
 
-* Termination leg takes the last I/64 to vssa, so the steered total is 63 LSB
-* and the code is centred between 31 and 32.
-xterma  termm  pg  node0  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; 2R termination
+* The last I/64 splits once more. The half leg (I/128) sits on trimn during
+* the search and on trimp from release, so the run trim is that of the found
+* code plus half a step. The search keeps the highest code left on the cmp = 0
+* side, and the half step centres the residue to within half a step either way.
+xlinkh  nodeh  pg  node0  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; R link
+xlegha  leghm  pg  nodeh  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; half leg, I/128
+xleghb  legh   pg  leghm  vdda  sg13_hv_pmos w=8u l=8u ng=1
+
+* Termination leg takes the last I/128 to vssa, so the steered total is 63.5
+* LSB.
+xterma  termm  pg  nodeh  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; 2R termination
 xtermb  vssa   pg  termm  vdda  sg13_hv_pmos w=8u l=8u ng=1
 
 * -----------------------------------------------------------------------------
@@ -60,6 +68,8 @@ xsp1  trimp  db1  leg1  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
 xsn1  trimn  d1   leg1  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
 xsp0  trimp  db0  leg0  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
 xsn0  trimn  d0   leg0  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
+xsph  trimp  cal  legh  vdda  sg13_hv_pmos w=1u l=0.5u ng=1  ; run
+xsnh  trimn  calb legh  vdda  sg13_hv_pmos w=1u l=0.5u ng=1  ; search
 
 * ---------------------------------------------------------------------------
 * wire loads
@@ -76,5 +86,6 @@ xwl_node2  node2  vssa cap_cmim w=1.41u l=1.41u
 xwl_node3  node3  vssa cap_cmim w=1.41u l=1.41u
 xwl_node4  node4  vssa cap_cmim w=1.41u l=1.41u
 xwl_node5  node5  vssa cap_cmim w=1.41u l=1.41u
+xwl_nodeh  nodeh  vssa cap_cmim w=1.41u l=1.41u
 
 .ends vref_dac

@@ -45,7 +45,7 @@ def ideal_case():
                       "r1b": [R1] * len(temps), "r2": [R2] * len(temps)},
         "core": {"temps": grid, "mirror_m2": [0.0] * 3, "mirror_m3": [0.0] * 3,
                  "qs_current": [0.0] * 3, "buffer_offset": [0.0] * 3, "mirror_gm": [1.5e-5] * 3},
-        "amplifier": {"temps": grid, "code32": [0.25e-3] * 3, "trim0": [-15.75e-3] * 3,
+        "amplifier": {"temps": grid, "code32": [0.375e-3] * 3, "trim0": [-15.75e-3] * 3,
                       "trim63": [15.75e-3] * 3},
         "comparator_offset": 0.0,
     }
@@ -128,8 +128,16 @@ def test_successive_approximation_lands_within_one_step(sense, offset_mv):
 
 def test_calibration_of_the_ideal_core(ideal):
     assert ideal.calibrate() == 31
-    assert ideal.residual() == pytest.approx(-0.25e-3, abs=1e-9)
+    assert ideal.residual() == pytest.approx(-0.125e-3, abs=1e-9)
     assert ideal.calibrate(offset=5e-3) == 21
+
+
+@pytest.mark.parametrize("offset_mv", [-14.0, -3.3, 0.0, 0.26, 0.49, 7.9, 15.2])
+def test_residue_after_calibration_is_centred(ideal, offset_mv):
+    code = ideal.calibrate(offset=offset_mv * 1e-3)
+    step = ideal.trim_step[ideal.cal_index]
+    residue = ideal.error(code)[ideal.cal_index] + offset_mv * 1e-3
+    assert abs(residue) <= abs(step) / 2 + 1e-12
 
 
 def test_largest_difference_in_both_orders():
