@@ -169,7 +169,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", nargs="+", default=["tt"], choices=sorted(CORNERS))
-    parser.add_argument("--jobs", type=int, default=5)
+    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--offsets", nargs="+", type=float, default=list(OFFSETS_MV[1:]),
                         help="forced offsets in mV; 0 is always run first as the base")
     args = parser.parse_args()
@@ -180,17 +180,19 @@ def main():
 
     offsets = [0.0] + [mv for mv in args.offsets if mv != 0.0]
     rs_tt = trim_step("tt", 1.2, work)[1]
+    cases = [(corner, mv) for corner in args.corner for mv in offsets]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        finished = dict(zip(cases, pool.map(lambda case: run_case(*case, work), cases)))
     rows = []
     failures = 0
     for corner in args.corner:
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            results = list(pool.map(lambda mv: run_case(corner, mv, work), offsets))
+        results = [finished[(corner, mv)] for mv in offsets]
         if results[0] is None:
             for offset_mv in offsets:
                 rows.append((corner, offset_mv, "-", "-", "-", "-", "no base code (run failed or done low)"))
                 failures += 1
             continue
-        base, vsg, _ = results[0]
+        base, vsg = results[0][0], results[0][1]
         unit, rs = trim_step(corner, vsg, work)
         step = STEP_MV * unit * rs / (UNIT_A * rs_tt)
         for offset_mv, result in zip(offsets, results):
@@ -213,12 +215,10 @@ def main():
              "circuit as schematic, with its controller, and a forced offset source with",
              "10 kohm in series at the inverting gates of the amplifier's input pair. The",
              "ideal code is the code found with no forced offset plus the forced offset over",
-             "the DAC step. The step is the offset",
-             f"bench's {STEP_MV} mV (tt, 4 uA unit) scaled by Rs times the unit current",
-             "that the run itself settles to at its corner, since the trim is Rs times",
-             "the DAC current.", "",
-             "The residue is va - vb in run, averaged over the last "
-             f"{WINDOW_US} us of a {STOP_US} us",
+             f"the DAC step. The step is the offset bench's {STEP_MV} mV (tt, 4 uA unit)",
+             "scaled by Rs times the unit current that the run itself settles to at its",
+             "corner, since the trim is Rs times the DAC current.", "",
+             f"The residue is va - vb in run, averaged over the last {WINDOW_US} us of a {STOP_US} us",
              "transient (two rotation periods). The search keeps the highest code left on",
              "the cmp = 0 side, and the DAC's half leg moves the run trim half a step",
              "beyond it, so the residue must lie within half a step of zero. A case passes",

@@ -2,11 +2,12 @@
 # =============================================================================
 # model_yield.py  Monte Carlo yield and sensitivities on the model
 # =============================================================================
-"""Yield of 10,000 dies on the model, its speed against one transistor
-drift run, and its sensitivities against the core on transistors.
+"""Yield of 10,000 dies on the model at each corner, its speed against one
+transistor drift run, and its sensitivities against the core on transistors.
 
 Writes doc/yield.md from the parameter files of `signoff sim ...
-model_blocks` runs: the nominal one at tt and its mismatch samples.
+model_blocks` runs: the nominal one at each corner and its mismatch samples.
+Speed and sensitivities are taken at the first corner given.
 """
 
 import argparse
@@ -17,6 +18,7 @@ import shutil
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,26 +44,37 @@ def child_cpu_seconds():
 # parameter files of the block runs
 # -----------------------------------------------------------------------------
 
-def nominal_run(folder):
-    path = ROOT / folder / "spec" / "model_blocks" / "tt"
+def nominal_run(folder, corner):
+    path = ROOT / folder / "spec" / "model_blocks" / corner
     if not (path / "model_parameters.json").is_file():
         fail(f"no nominal parameter file in {path}")
     return path
 
 
-def sample_runs(folder):
-    paths = sorted((ROOT / folder / "spec" / "model_blocks").glob("tt_sample_*"),
+def sample_runs(folder, corner):
+    paths = sorted((ROOT / folder / "spec" / "model_blocks").glob(f"{corner}_sample_*"),
                    key=lambda p: int(p.name.rsplit("_", 1)[1]))
     found = [p for p in paths if (p / "model_parameters.json").is_file()]
     return found, [p for p in paths if p not in found]
+
+
+@dataclass
+class CornerResult:
+    corner: str
+    nominal: model.Model
+    spread: montecarlo.Spread
+    samples: list
+    missing: list
+    dies: montecarlo.Dies
+    figures: dict
 
 
 # -----------------------------------------------------------------------------
 # transistor drift, timed
 # -----------------------------------------------------------------------------
 
-def transistor_drift(out):
-    command = [SIGNOFF, "sim", CONFIG, "drift", "--corner", "tt", "--samples", "0", "--out", out]
+def transistor_drift(out, corner):
+    command = [SIGNOFF, "sim", CONFIG, "drift", "--corner", corner, "--samples", "0", "--out", out]
     cpu, wall = child_cpu_seconds(), time.time()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     cpu, wall = child_cpu_seconds() - cpu, time.time() - wall
@@ -119,10 +132,11 @@ def moved_core(folder, name, widths=(), r2_length=0.0):
     """Copy of vref_core.spice with mirror widths scaled and R2 lengthened."""
     text = (ROOT / "spice" / "vref_core.spice").read_text()
     for device in widths:
-        pattern = rf"^({device} .*? w=)40u"
-        text, count = re.subn(pattern, rf"\g<1>{40 * (1 + MOVE_PCT / 100):.4g}u", text, flags=re.MULTILINE)
+        pattern = rf"^({device} .*? w=)([0-9.]+)u"
+        scale = lambda match: f"{match.group(1)}{float(match.group(2)) * (1 + MOVE_PCT / 100):.4g}u"
+        text, count = re.subn(pattern, scale, text, count=1, flags=re.MULTILINE)
         if count != 1:
-            fail(f"no 40u device {device} in vref_core.spice")
+            fail(f"no device {device} with a width in um in vref_core.spice")
     old, new = R2_PIECE
     if old not in text:
         fail("no resistor array instance in vref_core.spice")
@@ -191,10 +205,8 @@ def sensitivities(nominal, folder, run):
 # report
 # -----------------------------------------------------------------------------
 
-def report(path, command, nominal, spread, samples, missing, dies, figures, drift, rows):
-    drift_command, drift_cpu, drift_wall, drift_code, drift_lines = drift
-    k = nominal.cal_index
-    spread_rows = {
+def spread_rows(spread):
+    return {
         "unit_area": ("npn unit saturation current, ln", f"{spread.unit_area:.4f}", "model_npn.sp"),
         "r0": ("R0/R1a, relative", f"{spread.r0 * 100:.4f} %", "model_res.sp"),
         "r1b": ("R1b/R1a, relative", f"{spread.r1b * 100:.4f} %", "model_res.sp"),
@@ -205,43 +217,19 @@ def report(path, command, nominal, spread, samples, missing, dies, figures, drif
         "amplifier": ("amplifier offset at code 32", f"{spread.amplifier * 1e3:.4f} mV", "offset.sp"),
         "comparator": ("comparator offset at the amplifier input", "0 (not drawn)", "none"),
     }
-    drift_state = "completed" if drift_code == 0 else f"stopped (exit {drift_code})"
-    lines = [
-        "# numbat-vref yield on the model",
+
+
+def yield_section(number, result, nominal_folder, samples_folder):
+    figures, nominal = result.figures, result.nominal
+    k = nominal.cal_index
+    return [
+        f"### 2.{number} {result.corner}",
         "",
-        f"Generated by `benches/model_yield.py` (`make yield`); do not edit. Every figure",
-        "below comes from the model of errors and noise (`numbat_vref/model.py`) fitted",
-        "to block decks at tt (schematic blocks with the extracted `vref_qarray`,",
-        "`vref_rarray`, `vref_pair` and `vref_route`), except where a row says transistors.",
-        "",
-        "## 1. Mismatch spreads",
-        "",
-        f"The spreads below are the sample standard deviations of {len(samples)} mismatch",
-        f"samples of the block decks (`signoff sim {CONFIG} model_blocks --corner tt",
-        f"--samples N`), read at {nominal.temps[k]:g} C. Unit areas are measured against the",
-        "mean of their own array. The comparator's offset is not drawn.",
-        "",
-        "| term | 1 sigma | block deck |",
-        "|---|---|---|",
-    ]
-    lines += [f"| {label} | {value} | {deck} |" for label, value, deck in spread_rows.values()]
-    if missing:
-        lines += ["", "The samples below gave no parameter file and are left out of the spreads.", "",
-                  "| sample | last line of its run |", "|---|---|"]
-        for folder in missing:
-            log = folder / "command.log"
-            last = log.read_text().strip().splitlines()[-1:] if log.exists() else []
-            reason = last[0].replace(str(ROOT) + "/", "") if last else "no log"
-            lines.append(f"| {folder.name} | {reason} |")
-    lines += [
-        "",
-        "## 2. Yield",
-        "",
-        f"{figures['dies']:,} dies were drawn with seed 1, each calibrated by the controller's",
-        f"search at {nominal.temps[k]:g} C and solved as the period mean of the nine DEM",
-        f"states every {montecarlo.TEMP_STEP} K from -40 to 125 C. Row 1 is judged on the worst",
-        "instant; the model gives the period mean, so the rotation ripple is not in",
-        "these figures.",
+        f"The table below was made from the nominal run in `{nominal_folder}` and the",
+        f"{len(result.samples)} mismatch samples in `{samples_folder}` (`signoff sim {CONFIG}",
+        f"model_blocks --corner {result.corner}`). {figures['dies']:,} dies were drawn with seed 1,",
+        f"each calibrated by the controller's search at {nominal.temps[k]:g} C and solved as the",
+        f"period mean of the nine DEM states every {montecarlo.TEMP_STEP} K from -40 to 125 C.",
         "",
         "| figure | limit | within | mean | 3 sigma | worst |",
         "|---|---|---|---|---|---|",
@@ -254,16 +242,69 @@ def report(path, command, nominal, spread, samples, missing, dies, figures, drif
         f"temperature is {figures['output_mean_mv']:.3f} mV with a 3-sigma spread of",
         f"{figures['output_3sigma_mv']:.3f} mV, and the codes run from {figures['code_min']} to {figures['code_max']}.",
         "",
+    ]
+
+
+def report(path, command, results, folders, drift, rows):
+    drift_command, drift_cpu, drift_wall, drift_code, drift_lines = drift
+    first = results[0]
+    k = first.nominal.cal_index
+    corners = [result.corner for result in results]
+    drift_state = "completed" if drift_code == 0 else f"stopped (exit {drift_code})"
+    lines = [
+        "# numbat-vref yield on the model",
+        "",
+        f"Generated by `benches/model_yield.py` (`make yield`); do not edit. Every figure",
+        "below comes from the model of errors and noise (`numbat_vref/model.py`) fitted",
+        "to block decks at each corner (schematic blocks with the extracted `vref_qarray`,",
+        "`vref_rarray`, `vref_pair` and `vref_route`), except where a row says transistors.",
+        "",
+        "## 1. Mismatch spreads",
+        "",
+        "The spreads below are the sample standard deviations of the mismatch samples",
+        f"of the block decks (`signoff sim {CONFIG} model_blocks --corner C --samples N`),",
+        f"read at {first.nominal.temps[k]:g} C. Unit areas are measured against the mean of their",
+        "own array. The comparator's offset is not drawn.",
+        "",
+        "| term | " + " | ".join(f"{c} ({len(r.samples)} samples)" for c, r in zip(corners, results))
+        + " | block deck |",
+        "|---|" + "---|" * len(results) + "---|",
+    ]
+    tables = [spread_rows(result.spread) for result in results]
+    for key, (label, _, deck) in tables[0].items():
+        lines.append(f"| {label} | " + " | ".join(table[key][1] for table in tables) + f" | {deck} |")
+    missing = [(result.corner, folder) for result in results for folder in result.missing]
+    if missing:
+        lines += ["", "The samples below gave no parameter file and are left out of the spreads.", "",
+                  "| sample | last line of its run |", "|---|---|"]
+        for corner, folder in missing:
+            log = folder / "command.log"
+            last = log.read_text().strip().splitlines()[-1:] if log.exists() else []
+            reason = last[0].replace(str(ROOT) + "/", "") if last else "no log"
+            lines.append(f"| {folder.name} | {reason} |")
+    lines += [
+        "",
+        "## 2. Yield",
+        "",
+        "Row 1 is judged on the worst instant; the model gives the period mean, so the",
+        "rotation ripple is not in the figures below. The search leaves the residue",
+        "within half a step either side, since the DAC's half leg moves from the",
+        "search side to the run side at release.",
+        "",
+    ]
+    for number, result in enumerate(results, start=1):
+        lines += yield_section(number, result, *folders)
+    lines += [
         "## 3. Speed",
         "",
         "Both runs below were made in the same `make yield` run on this machine.",
         "",
         "| run | CPU time | wall time | result |",
         "|---|---|---|---|",
-        f"| {figures['dies']:,} dies on the model | {dies.cpu_s:.1f} s | — | as above |",
-        f"| one transistor drift at tt (`{drift_command}`) | {drift_cpu:.1f} s | {drift_wall:.1f} s | {drift_state} |",
+        f"| {first.figures['dies']:,} dies on the model at {first.corner} | {first.dies.cpu_s:.1f} s | — | as above |",
+        f"| one transistor drift at {first.corner} (`{drift_command}`) | {drift_cpu:.1f} s | {drift_wall:.1f} s | {drift_state} |",
         "",
-        f"One die on the model costs {dies.cpu_s / figures['dies'] * 1e3:.2f} ms against"
+        f"One die on the model costs {first.dies.cpu_s / first.figures['dies'] * 1e3:.2f} ms against"
         f" {drift_cpu:.0f} s for one transistor drift.",
     ]
     if drift_code != 0:
@@ -274,9 +315,9 @@ def report(path, command, nominal, spread, samples, missing, dies, figures, drif
         "",
         f"Each term below was moved in a copy of `vref_core.spice` (or held apart at the",
         f"amplifier input) and the core was run on transistors with its loop opened at",
-        f"pg (`core_open.sp`, balance at va - vb = E), at tt and {nominal.temps[k]:g} C. The model",
-        "column is the model's own sensitivity times the move that the same run",
-        "measured.",
+        f"pg (`core_open.sp`, balance at va - vb = E), at {first.corner} and {first.nominal.temps[k]:g} C.",
+        "The model column is the model's own sensitivity times the move that the same",
+        "run measured.",
         "",
         "| move | measured | model | transistors |",
         "|---|---|---|---|",
@@ -289,36 +330,39 @@ def report(path, command, nominal, spread, samples, missing, dies, figures, drif
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--nominal", required=True, help="signoff output folder of the nominal model_blocks run")
-    parser.add_argument("--samples", required=True, help="signoff output folder of its mismatch samples")
+    parser.add_argument("--nominal", required=True, help="signoff output folder of the nominal model_blocks runs")
+    parser.add_argument("--samples", required=True, help="signoff output folder of their mismatch samples")
+    parser.add_argument("--corner", nargs="+", default=["tt"])
     parser.add_argument("--dies", type=int, default=10000)
     parser.add_argument("--work", default="build/yield")
     parser.add_argument("--report", default="doc/yield.md")
     args = parser.parse_args()
 
-    run = nominal_run(args.nominal)
-    nominal = model.load(run / "model_parameters.json")
-    found, missing = sample_runs(args.samples)
-    samples = [model.load(p / "model_parameters.json") for p in found]
-    spread = montecarlo.spread_from_samples(samples)
-    for name, value in spread.rows():
-        print(f"sigma {name} = {value:.6g}")
+    results = []
+    for corner in args.corner:
+        nominal = model.load(nominal_run(args.nominal, corner) / "model_parameters.json")
+        found, missing = sample_runs(args.samples, corner)
+        samples = [model.load(p / "model_parameters.json") for p in found]
+        spread = montecarlo.spread_from_samples(samples)
+        for name, value in spread.rows():
+            print(f"{corner} sigma {name} = {value:.6g}")
+        dies = montecarlo.run(nominal, spread, args.dies)
+        figures = montecarlo.summary(dies)
+        for name, value in figures.items():
+            print(f"{corner} {name} = {value}")
+        print(f"{corner} model_cpu_s = {dies.cpu_s:.2f}")
+        results.append(CornerResult(corner, nominal, spread, samples, missing, dies, figures))
 
-    dies = montecarlo.run(nominal, spread, args.dies)
-    figures = montecarlo.summary(dies)
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    print(f"model_cpu_s = {dies.cpu_s:.2f}")
-
-    drift = transistor_drift(str(Path(args.work) / "drift"))
+    first = args.corner[0]
+    drift = transistor_drift(str(Path(args.work) / "drift"), first)
     print(f"transistor_cpu_s = {drift[1]:.1f} (exit {drift[3]})")
 
-    rows = sensitivities(nominal, ROOT / args.work / "sense", run)
+    rows = sensitivities(results[0].nominal, ROOT / args.work / "sense", nominal_run(args.nominal, first))
     for name, measured, model_v, transistor_v in rows:
         print(f"{name}: {measured}, model {model_v * 1e3:+.3f} mV, transistors {transistor_v * 1e3:+.3f} mV")
 
     command = " ".join(["python3", "benches/model_yield.py"] + sys.argv[1:])
-    report(ROOT / args.report, command, nominal, spread, samples, missing, dies, figures, drift, rows)
+    report(ROOT / args.report, command, results, (args.nominal, args.samples), drift, rows)
 
 
 if __name__ == "__main__":

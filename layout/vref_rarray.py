@@ -16,6 +16,12 @@ HEAD_BELOW = -0.43      # unit head bars, from the PCell, body starts at y = 0
 HEAD_ABOVE = 17.83
 BODY_TOP   = 17.4
 
+# Level trim: the R2 unit at the centre of the middle row is shorter, as in
+# spice/gen_rarray.py. Its upper head sits lower and its stub runs down to it.
+TRIM_L      = "15.26u"
+TRIM_ROW    = 1
+TRIM_COLUMN = ACTIVE // 2
+
 # Strings: name, start net, end net, units in rows 0, 1, 2
 STRINGS = {
     "r1a": ("va",  "vssa", (18, 18, 18)),
@@ -151,6 +157,14 @@ def via(target, x, y):
 
 
 unit = layout.create_cell("rppd", "SG13_dev", {"w": UNIT_W, "l": UNIT_L, "b": "0"})
+trimmed = layout.create_cell("rppd", "SG13_dev", {"w": UNIT_W, "l": TRIM_L, "b": "0"})
+
+
+def head_above(row, c):
+    """Upper head bar of the unit in row, column c."""
+    if (row, c) == (TRIM_ROW, TRIM_COLUMN):
+        return HEAD_ABOVE - BODY_TOP + float(TRIM_L.rstrip("u"))
+    return HEAD_ABOVE
 tap_cache = {}
 
 
@@ -167,6 +181,7 @@ patterns = [row_pattern(r) for r in range(ROWS)]
 for name in STRINGS:
     for r in range(ROWS):
         assert patterns[r].count(name) == STRINGS[name][2][r], (name, r)
+assert patterns[TRIM_ROW][TRIM_COLUMN] == "r2"
 
 columns = {name: [[c for c, p in enumerate(patterns[r]) if p == name] for r in range(ROWS)]
            for name in STRINGS}
@@ -273,7 +288,8 @@ def via_array(target, x, y):
 # units and end dummies
 for r in range(ROWS):
     for c in range(-1, ACTIVE + 1):
-        top.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(column_x(c), row_y[r])))
+        cell = trimmed if (r, c) == (TRIM_ROW, TRIM_COLUMN) else unit
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(column_x(c), row_y[r])))
 
 # substrate ring on vssa, Metal1 over the taps
 ring_bottom = -RING_GAP - RING_W
@@ -315,7 +331,7 @@ for k, items in segments.items():
                 y_head = row_y[row] + HEAD_BELOW + 0.3
                 box(METAL1, x - STUB_W / 2, ty - VIA / 2 - 0.05, x + STUB_W / 2, y_head)
             else:
-                y_head = row_y[row] + HEAD_ABOVE - 0.3
+                y_head = row_y[row] + head_above(row, c) - 0.3
                 box(METAL1, x - STUB_W / 2, y_head, x + STUB_W / 2, ty + VIA / 2 + 0.05)
             via(VIA1, x, ty)
         if segment["to"] == "spine":
