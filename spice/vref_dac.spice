@@ -68,8 +68,10 @@ xsp1  trimp  db1  leg1  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
 xsn1  trimn  d1   leg1  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
 xsp0  trimp  db0  leg0  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
 xsn0  trimn  d0   leg0  vdda  sg13_hv_pmos w=1u l=0.5u ng=1
-xsph  trimp  cal  legh  vdda  sg13_hv_pmos w=1u l=0.5u ng=1  ; run
-xsnh  trimn  calb legh  vdda  sg13_hv_pmos w=1u l=0.5u ng=1  ; search
+
+* half leg, on trimn while cal is high
+xsph  trimp  cal   legh  vdda  sg13_hv_pmos w=1u l=0.5u ng=1  ; run
+xsnh  trimn  calb  legh  vdda  sg13_hv_pmos w=1u l=0.5u ng=1  ; search
 
 * ---------------------------------------------------------------------------
 * wire loads
