@@ -96,7 +96,7 @@ echo "pm_deg = $&pm_deg"
 
 # Output branch of the core: M1 as the pg diode, M3 into vbg, the cascode
 # bias and the capacitors on pg and vbg.
-BRANCH = ("xm1a", "xm1b", "xm1c", "xm3a", "xm3b", "xm3c", "xmb1", "xmb2", "xmb3",
+BRANCH = ("xm1a", "xm1c", "xm3a", "xm3c", "xmb1", "xmb2", "xmb3",
           "xmb4", "xcpg", "xcbg1", "xcbg2", "xcbg3", "xcbg4", "xwl_pcas", "xwl_nbias")
 
 

@@ -19,6 +19,13 @@ rvdda vdda_src vdda 2
 .control
 set num_threads=1
 save v(vref) v(done)
+* The extracted npn units carry the kit's default selft=1; at -40 C the
+* self-heating node's temperature limit received NaN and the transient
+* stopped. rth = 0 runs them as the schematic does (selft=0), since the
+* units' self-heating at 1.5 uA is about 0.01 K.
+foreach unit 0 1 2 3 4 5 6 7 8
+  altermod xtop.xana.xcore.xnpn.xq$unit:npn13g2_nx_vbic rth=0
+end
 tran 50n 1.05m 0 200n
 
 * A transient that stops early (timestep error) leaves partial vectors.

@@ -12,17 +12,15 @@
 * Each ratio error reaches the output through R2 and is never calibrated, so
 * each branch is sized for a ratio sigma inside 0.06 %: 2025 um2, about 32
 * times the 8u/8u unit of the other pg mirrors at the same W/L and Vsg. At
-* 1600 um2 the mismatch run gave 0.066 %. Each branch is two 45u/22.5u
-* devices in series, because the kit's hv models put the node between two
-* devices longer than about 30 um at several volts outside the rails. Their
-* gate capacitance, about 6.3 pF a branch, adds to C_pg. The cascodes hold
-* the three drains (va, vb, vbg) at equal source-drain voltage.
-xm1a m1s pg   vdda vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; upper half, 1012.5 um2
-xm1b m1d pg   m1s  vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; lower half, W/L 1 in all
-xm2a m2s pg   vdda vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; upper half, 1012.5 um2
-xm2b m2d pg   m2s  vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; lower half, W/L 1 in all
-xm3a m3s pg   vdda vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; upper half, 1012.5 um2
-xm3b m3d pg   m3s  vdda sg13_hv_pmos w=45u l=22.5u ng=4  ; lower half, W/L 1 in all
+* 1600 um2 the mismatch run gave 0.066 %. Each branch is one device with no
+* inner node: two halves in series left a node that only channel charge
+* held while the cascodes were off in power-up, and it fell a volt below
+* its own drain and stopped the transient. The gate capacitance, about
+* 6.3 pF a branch, adds to C_pg. The cascodes hold the three drains (va,
+* vb, vbg) at equal source-drain voltage.
+xm1a m1d pg   vdda vdda sg13_hv_pmos w=45u l=45u ng=4  ; 2025 um2, W/L 1
+xm2a m2d pg   vdda vdda sg13_hv_pmos w=45u l=45u ng=4  ; 2025 um2, W/L 1
+xm3a m3d pg   vdda vdda sg13_hv_pmos w=45u l=45u ng=4  ; 2025 um2, W/L 1
 xm1c va  pcas m1d  vdda sg13_hv_pmos w=8u l=2u ng=1
 xm2c vb  pcas m2d  vdda sg13_hv_pmos w=8u l=2u ng=1
 xm3c vbg pcas m3d  vdda sg13_hv_pmos w=8u l=2u ng=1
