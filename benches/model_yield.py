@@ -263,8 +263,11 @@ def report(path, command, results, folders, drift, rows):
         "",
         "The spreads below are the sample standard deviations of the mismatch samples",
         f"of the block decks (`signoff sim {CONFIG} model_blocks --corner C --samples N`),",
-        f"read at {first.nominal.temps[k]:g} C. Unit areas are measured against the mean of their",
-        "own array. The comparator's offset is not drawn.",
+        "read at each corner's calibration temperature ("
+        + ", ".join(f"{r.nominal.temps[r.nominal.cal_index]:g} C at {r.corner}" for r in results)
+        + "). Unit areas",
+        "are measured against the mean of their own array. The comparator's offset is",
+        "not drawn.",
         "",
         "| term | " + " | ".join(f"{c} ({len(r.samples)} samples)" for c, r in zip(corners, results))
         + " | block deck |",
