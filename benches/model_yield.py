@@ -300,7 +300,7 @@ def report(path, command, results, folders, drift, rows):
     lines += [
         "## 3. Speed",
         "",
-        "Both runs below were made in the same `make yield` run on this machine.",
+        "Both runs below were made in the same `benches/model_yield.py` run on this machine.",
         "",
         "| run | CPU time | wall time | result |",
         "|---|---|---|---|",

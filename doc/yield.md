@@ -85,7 +85,7 @@ temperature is 598.281 mV with a 3-sigma spread of
 
 ## 3. Speed
 
-Both runs below were made in the same `make yield` run on this machine.
+Both runs below were made in the same `benches/model_yield.py` run on this machine.
 
 | run | CPU time | wall time | result |
 |---|---|---|---|
