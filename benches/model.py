@@ -201,7 +201,7 @@ def fit(run_dir, header, netlist, corner, temp):
 # -----------------------------------------------------------------------------
 
 def transistor_drift(run_dir, header, netlist, temp):
-    """Period mean of the held, calibrated circuit at every 1 K from -40 to 125 C."""
+    """Period mean of the held, calibrated circuit from -40 to 125 C, static DEM states."""
     code, nodeset = held_sweep.calibrate(run_dir, header, netlist)
     states = held_sweep.state_curves(run_dir, header, netlist, code, nodeset, "temp",
                                      round(temp), (TEMP_LOW, TEMP_HIGH))

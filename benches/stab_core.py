@@ -10,34 +10,61 @@ and a current injection in turn give Tv and Ti, and
 T = (Tv*Ti - 1)/(Tv + Ti + 2). T is positive at DC for negative feedback.
 """
 
+import re
+
 import heldop
 
 CODE = 31
 
-BLOCKS = """xcore vdda 0 pg va vb vq2 vbg
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 vref_core
-xea   vdda 0 va vb pg_ea ea_ref ea_out trimp trimn cal calb irst irstb kick vref_ea
-xdac  vdda 0 pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 vref_dac
-xcmp  vdda 0 vddl ea_out ea_ref strobe cmp vref_cmp
-xsu   vdda 0 vddl pg va vb vq2 cal calb irst irstb pg_cal ready kick vref_startup
-xbuf  vdda 0 pg vbg vout vout vref_buf
-xrt   vout vref 0 vref_route
-xload vref 0 cap_cmim w=36.3u l=36.3u
-.param sv=1 si=0
+PROBE = """.param sv=1 si=0
 vprobe pg pg_ea dc 0 ac {sv}
 iprobe 0 pg_ea dc 0 ac {si}
 """
 
 
+def probed_analog():
+    """vref_analog with the amplifier's pg pins on pg_ea, and pg and pg_ea as ports.
+
+    Everything else, the wire loads and the instance order (which sets the
+    mismatch draws) included, is vref_analog's own.
+    """
+    text = (heldop.ROOT / "spice" / "vref_analog.spice").read_text()
+    body = text.split(".subckt vref_analog", 1)[1].split(".ends vref_analog", 1)[0]
+    lines = body.split("\n")
+    count = 1 + next(k for k, line in enumerate(lines[1:]) if not line.startswith("+"))
+    ports, rest = "\n".join(lines[:count]), "\n".join(lines[count:])
+    rest, count = re.subn(r"^(xea\s+\S+\s+\S+\s+\S+\s+\S+\s+)pg\b", r"\1pg_ea", rest, flags=re.M)
+    if count != 1:
+        heldop.fail("vref_analog holds no single xea line with pg as its fifth node")
+    return f".subckt vref_analog_probe{ports.rstrip()} pg pg_ea\n{rest}.ends vref_analog_probe\n"
+
+
+def probed_name(node):
+    """Name in the probed deck of a node of the held analog top."""
+    return "pg" if node == "xtop.pg" else node
+
+
 def main():
     run_dir, header, netlist = heldop.environment()
     netlist, _ = heldop.idle_netlist(run_dir, netlist)
-    nodeset = heldop.settle(run_dir, header, netlist, CODE, BLOCKS)
+
+    # The closed loop settles as in psrr and noise; its node voltages then
+    # start the probed circuit, where pg_ea begins at pg.
+    nodeset = heldop.settle(run_dir, header, netlist, CODE, heldop.analog_top())
+    lines = []
+    for line in nodeset.splitlines():
+        node, value = re.match(r"\.nodeset v\((\S+)\)=(\S+)", line).groups()
+        lines.append(f".nodeset v({probed_name(node)})={value}")
+        if node == "xtop.pg":
+            lines.append(f".nodeset v(pg_ea)={value}")
+    top = heldop.analog_top("vref_analog_probe").replace(
+        "selb8 vref_analog_probe", "selb8 pg pg_ea vref_analog_probe")
     deck = f"""* core loop gain at the held code
 {heldop.held_circuit(header, netlist, CODE)}
-{BLOCKS}
-{nodeset}
+{probed_analog()}
+{top}
+{PROBE}
+{chr(10).join(lines)}
 .control
 set num_threads=1
 {heldop.OPERATING_POINT}
