@@ -540,9 +540,11 @@ def walk_states(run_dir, header, netlist, code, nodeset):
     the npn model's NaN. So the held circuit starts from the nodeset, pinned
     as initial conditions with unit 0 in the Q1 role, settles for 80 us (a
     start from calibration is a release), and each further state starts
-    from the end of the state before and holds for 30 us. Each state is a
+    from the end of the state before, hands the role on after 1 us through
+    the buffers and up-shifters and holds it for 30 us. Each state is a
     transient of its own, because ngspice resumed a halted transient only
-    once.
+    once. A state started directly in the next switch setting stopped at
+    1 ns (ff_hot, timestep too small in an npn unit).
     """
     unit = q1_unit(nodeset)
     if unit != 0:
@@ -551,9 +553,13 @@ def walk_states(run_dir, header, netlist, code, nodeset):
     result = {}
     for state in range(DEM_STATES):
         ic = (nodeset if state == 0 else result[state - 1]).replace(".nodeset ", ".ic ")
-        stop = WALK_FIRST_US if state == 0 else WALK_DWELL_US
+        if state == 0:
+            stop, drive = WALK_FIRST_US, held_circuit(header, netlist, code)
+        else:
+            stop = 1 + WALK_DWELL_US
+            drive = held_circuit(header, netlist, code, state=state - 1, first="1u", dwell="1")
         deck = f"""* held code {code}, DEM state {state} after state {(state - 1) % DEM_STATES}
-{held_circuit(header, netlist, code, state=state)}
+{drive}
 {analog_top()}
 {ic}
 .option klu method=gear
@@ -936,7 +942,15 @@ echo "vsecond = $&vsecond"
 .endc
 .end
 """
-    text = run(deck, run_dir / f"rotation_{label}.sp")
+    text = run(deck, run_dir / f"rotation_{label}.sp", check=False)
+    if not re.search(r"^vmean\s+=", text, re.MULTILINE):
+        # The handover of the Q1 role floats the unit that changes sides for
+        # a few ns, and ngspice can stop there (tt mismatch sample 4 at
+        # 125 C, 1.8 ns after an edge, with 100 ns and 50 ns step limits).
+        # The run is repeated once with reltol=1e-4, which went through.
+        print(f"note: the rotation at {temp:g} C stopped, repeated with reltol=1e-4")
+        deck = deck.replace(".option klu method=gear\n", ".option klu method=gear reltol=1e-4\n", 1)
+        text = run(deck, run_dir / f"rotation_{label}_tight.sp")
     # The measure lines carry seven digits, the echoed values six.
     values = {}
     for key in ("vmean", "vlow", "vhigh", "vfirst", "vsecond"):
