@@ -91,6 +91,31 @@ def controller(run_dir):
     return "./vref_sar.vvp"
 
 
+TRANSIENT_OPTIONS = ".option klu method=gear"
+STOPPED = re.compile(r"^error: the (transient|power-up) stopped|Timestep too small", re.MULTILINE)
+
+
+def run_transient(deck, path):
+    """Runs a transient deck of the held circuit; where it stops, once more with reltol=1e-4.
+
+    The held circuit's transients stop now and then with "timestep too
+    small" in an npn unit, in the power-up and a few ns after a handover of
+    the Q1 role (tt mismatch sample 4 at 125 C, 1.8 ns after an edge, with
+    100 ns and 50 ns step limits alike; the stab_core power-up at ss_cold at
+    13.3 us). Both went through with reltol=1e-4, which costs about 1.7
+    times the CPU, so it is used only for the repeat, and the repeat is
+    printed.
+    """
+    if TRANSIENT_OPTIONS + "\n" not in deck:
+        fail(f"{path.name} has no '{TRANSIENT_OPTIONS}' line")
+    text = run(deck, path, check=False)
+    if not STOPPED.search(text) and "error:" not in text:
+        return text
+    print(f"note: {path.name} stopped, repeated with reltol=1e-4")
+    tight = deck.replace(TRANSIENT_OPTIONS + "\n", TRANSIENT_OPTIONS + " reltol=1e-4\n", 1)
+    return run(tight, path.with_name(path.stem + "_tight.sp"))
+
+
 # -----------------------------------------------------------------------------
 # circuit
 # -----------------------------------------------------------------------------
@@ -386,7 +411,7 @@ write settle.raw
 .endc
 .end
 """
-    run(deck, run_dir / "settle.sp")
+    run_transient(deck, run_dir / "settle.sp")
     return nodesets(run_dir / "settle.raw", floating_nets(netlist))
 
 
@@ -576,7 +601,7 @@ write walk{state}.raw
 .endc
 .end
 """
-        run(deck, run_dir / f"walk{state}.sp")
+        run_transient(deck, run_dir / f"walk{state}.sp")
         result[state] = nodesets(run_dir / f"walk{state}.raw", floating)
     return result
 
@@ -677,7 +702,7 @@ resume
 .endc
 .end
 """
-    text = run(deck, run_dir / f"{name}.sp")
+    text = run_transient(deck, run_dir / f"{name}.sp")
     match = re.search(rf"^settled {value:g} = (\S+) (\S+) (\S+) (\S+)", text, re.MULTILINE)
     if not match:
         fail(f"no settled output at {axis} {value:g} in DEM state {state}, see {name}.log")
@@ -942,15 +967,7 @@ echo "vsecond = $&vsecond"
 .endc
 .end
 """
-    text = run(deck, run_dir / f"rotation_{label}.sp", check=False)
-    if not re.search(r"^vmean\s+=", text, re.MULTILINE):
-        # The handover of the Q1 role floats the unit that changes sides for
-        # a few ns, and ngspice can stop there (tt mismatch sample 4 at
-        # 125 C, 1.8 ns after an edge, with 100 ns and 50 ns step limits).
-        # The run is repeated once with reltol=1e-4, which went through.
-        print(f"note: the rotation at {temp:g} C stopped, repeated with reltol=1e-4")
-        deck = deck.replace(".option klu method=gear\n", ".option klu method=gear reltol=1e-4\n", 1)
-        text = run(deck, run_dir / f"rotation_{label}_tight.sp")
+    text = run_transient(deck, run_dir / f"rotation_{label}.sp")
     # The measure lines carry seven digits, the echoed values six.
     values = {}
     for key in ("vmean", "vlow", "vhigh", "vfirst", "vsecond"):

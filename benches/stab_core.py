@@ -70,7 +70,9 @@ set num_threads=1
 {heldop.OPERATING_POINT}
 
 * voltage injection
-ac dec 20 1 100Meg
+* The dominant pole sits below 1 Hz (at ss_cold T had -96 degrees there),
+* so the sweep starts at 1 mHz, where T is real at DC.
+ac dec 20 1m 100Meg
 let va_v = v(pg_ea)
 let vb_v = v(pg)
 set voltage_plot = "$curplot"
@@ -79,7 +81,7 @@ set voltage_plot = "$curplot"
 alterparam sv=0
 alterparam si=1
 reset
-ac dec 20 1 100Meg
+ac dec 20 1m 100Meg
 let ib_i = -i(vprobe)
 let tv = -{{$voltage_plot}}.va_v/{{$voltage_plot}}.vb_v
 let ti = -(ib_i - 1)/ib_i
