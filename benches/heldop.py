@@ -9,7 +9,8 @@ does not find the right one. Each bench therefore starts from a transient
 state of the circuit (the calibration transient's end, or a short power-up of
 the held circuit) and uses its node voltages as a .nodeset for the operating
 point at the same temperature and supply. Other temperatures and supplies are
-reached by operating points chained from the point before, each checked
+reached by DC sweeps where they run, and otherwise by operating points
+chained from the point before or by settling transients, every point checked
 against the reference window.
 """
 
