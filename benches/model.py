@@ -251,7 +251,7 @@ def main():
     print(f"code = {code_transistors}")
     own = np.interp(grid, fitted.temps, after)
     same = np.interp(grid, fitted.temps, fitted.output(code_transistors))
-    for t in (TEMP_LOW, round(temp), TEMP_HIGH):
+    for t in sorted({TEMP_LOW, round(temp), TEMP_HIGH}):
         j = int(np.argmin(np.abs(grid - t)))
         label = f"{t:+.0f}".replace("+", "p").replace("-", "m")
         print(f"transistors_at_{label}_mv = {measured[j] * 1e3:.4f}")
