@@ -201,7 +201,7 @@ def fit(run_dir, header, netlist, corner, temp):
 # -----------------------------------------------------------------------------
 
 def transistor_drift(run_dir, header, netlist, temp):
-    """Period mean of the held, calibrated circuit at every 1 K from -40 to 125 C."""
+    """Period mean of the held, calibrated circuit from -40 to 125 C, static DEM states."""
     code, nodeset = held_sweep.calibrate(run_dir, header, netlist)
     states = held_sweep.state_curves(run_dir, header, netlist, code, nodeset, "temp",
                                      round(temp), (TEMP_LOW, TEMP_HIGH))
@@ -251,7 +251,7 @@ def main():
     print(f"code = {code_transistors}")
     own = np.interp(grid, fitted.temps, after)
     same = np.interp(grid, fitted.temps, fitted.output(code_transistors))
-    for t in (TEMP_LOW, round(temp), TEMP_HIGH):
+    for t in sorted({TEMP_LOW, round(temp), TEMP_HIGH}):
         j = int(np.argmin(np.abs(grid - t)))
         label = f"{t:+.0f}".replace("+", "p").replace("-", "m")
         print(f"transistors_at_{label}_mv = {measured[j] * 1e3:.4f}")
