@@ -70,10 +70,10 @@ flow:
 	$(PYTHON) flow/run.py
 
 # Monte Carlo of 10,000 dies on the model, its speed and sensitivities, outside CI (doc/yield.md)
-yield: build
-	$(SIGNOFF) sim $(CONFIG) model_blocks --corner tt --samples 0 --out build/yield/nominal
-	-$(SIGNOFF) sim $(CONFIG) model_blocks --corner tt --samples 12 -j 2 --out build/yield/samples
-	$(PYTHON) benches/model_yield.py --nominal build/yield/nominal --samples build/yield/samples --dies 10000
+yield: build layout
+	$(SIGNOFF) sim $(CONFIG) model_blocks --corner tt,ss_cold,ff_hot --samples 0 --out build/yield/nominal
+	-$(SIGNOFF) sim $(CONFIG) model_blocks --corner tt,ss_cold,ff_hot --samples 12 -j 2 --out build/yield/samples
+	$(PYTHON) benches/model_yield.py --nominal build/yield/nominal --samples build/yield/samples --corner tt ss_cold ff_hot --dies 10000
 
 cal-check: build
 	$(PYTHON) benches/cal_check.py --corner $(CORNER)

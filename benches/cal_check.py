@@ -84,10 +84,13 @@ def run_case(corner, offset_mv, work):
     pair.write_text(forced_pair(offset_mv))
     deck = work / f"cal_{name}.sp"
     preamble = f"{header(corner)}\n{leaves}\n.include {pair}"
-    deck.write_text(residue_deck(heldop.calibration_deck(preamble, STOP_US)))
+    controller = heldop.controller(work)
+    deck.write_text(residue_deck(heldop.calibration_deck(preamble, STOP_US, controller_path=controller)))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True,
                             text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     (work / f"cal_{name}.log").write_text(result.stdout + result.stderr)
+    if heldop.FATAL.search(result.stdout + result.stderr):
+        heldop.fail(f"the controller did not load in cal_{name}.sp, see cal_{name}.log")
     done = re.search(r"^cal_done = (\S+)", result.stdout, re.MULTILINE)
     code = re.search(r"^cal_code = (\S+)", result.stdout, re.MULTILINE)
     vsg = re.search(r"^cal_vsg = (\S+)", result.stdout, re.MULTILINE)

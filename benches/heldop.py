@@ -57,7 +57,30 @@ def cpu_seconds():
 FATAL = re.compile(r"Unable to open input file|cannot open .*\.vvp|d_cosim.*(error|fail)", re.IGNORECASE)
 
 
+# The extracted npn units carry the kit's default selft=1, and at -40 C their
+# self-heating node's temperature limit received NaN and stopped whole-circuit
+# transients; rth = 0 runs them as the schematic does (selft=0).
+RTH_OFF = """foreach unit 0 1 2 3 4 5 6 7 8
+  altermod {prefix}.xq$unit:npn13g2_nx_vbic rth=0
+end
+"""
+
+
+def without_self_heating(deck):
+    """deck with rth = 0 on the nine units of the array it holds, if any."""
+    if "benches/fixture_top.spice" in deck:
+        prefix = "xtop.xana.xcore.xnpn"
+    elif re.search(r"^xtop vdda vddl 0 vref ready ", deck, re.MULTILINE):
+        prefix = "xtop.xcore.xnpn"
+    else:
+        return deck
+    if ".control\n" not in deck:
+        fail("a deck of the analog top has no control section for rth = 0")
+    return deck.replace(".control\n", ".control\n" + RTH_OFF.format(prefix=prefix), 1)
+
+
 def run(deck, path, check=True):
+    deck = without_self_heating(deck)
     path.write_text(deck)
     log = path.with_suffix(".log")
     lines = []

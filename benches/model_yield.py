@@ -179,12 +179,12 @@ def sensitivities(nominal, folder, run):
     base = core_point(folder, header, netlist, base_core, "base")
     rows = []
 
-    moved = core_point(folder, header, netlist, moved_core(folder, "m2", ("xm2a", "xm2b")), "m2")
+    moved = core_point(folder, header, netlist, moved_core(folder, "m2", ("xm2a",)), "m2")
     change = (moved["ratio2_at"] - base["ratio2_at"]) * 100
     rows.append(("M2 widths +1 %", f"M2/M1 {change:+.3f} %", slope["mirror_m2_per_pct"] * change,
                  moved["vbg_at"] - base["vbg_at"]))
 
-    moved = core_point(folder, header, netlist, moved_core(folder, "m3", ("xm3a", "xm3b")), "m3")
+    moved = core_point(folder, header, netlist, moved_core(folder, "m3", ("xm3a",)), "m3")
     change = (moved["ratio3_at"] - base["ratio3_at"]) * 100
     rows.append(("M3 widths +1 %", f"M3/M1 {change:+.3f} %", slope["mirror_m3_per_pct"] * change,
                  moved["vbg_at"] - base["vbg_at"]))

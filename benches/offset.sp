@@ -4,8 +4,9 @@ offset: error amplifier offset before calibration and trim span
 * =============================================================================
 *
 * vos_mv is the offset at code 32 with the sign of a voltage added to vb - va,
-* so it holds the DAC's centring half step (+0.25 mV) and equals va - vb at
-* balance. trim0_mv and trim63_mv are the DAC's input-referred trim at codes 0
+* so it holds the DAC's centring offset and equals va - vb at balance. In
+* run the half leg sits on trimp, so that offset is three quarters of a step
+* (about +0.375 mV). trim0_mv and trim63_mv are the DAC's input-referred trim at codes 0
 * and 63 against the centre between codes 31 and 32.
 
 .include $ROOT/spice/vref_ea.spice
@@ -69,7 +70,8 @@ isink   vb  0  pwl(0 0 6u 0 16u 64.0089u 160u 64.0089u 160.01u 63.9911u
 * Device under test
 * -----------------------------------------------------------------------------
 xea   vdda 0 va vb pg ea_ref ea_out trimp trimn cal calb irst irstb 0 vref_ea
-xdac  vdda 0 pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 vref_dac
+xdac  vdda 0 pg trimp trimn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 cal calb
++ vref_dac
 
 * -----------------------------------------------------------------------------
 * Output buffers and up-shifters, as at the top level
