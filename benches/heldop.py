@@ -76,7 +76,10 @@ def without_self_heating(deck):
         return deck
     if ".control\n" not in deck:
         fail("a deck of the analog top has no control section for rth = 0")
-    return deck.replace(".control\n", ".control\n" + RTH_OFF.format(prefix=prefix), 1)
+    lines = RTH_OFF.format(prefix=prefix)
+    # reset reloads the models, so the setting follows every reset too
+    deck = re.sub(r"^reset\n", "reset\n" + lines, deck, flags=re.MULTILINE)
+    return deck.replace(".control\n", ".control\n" + lines, 1)
 
 
 def run(deck, path, check=True):

@@ -4,8 +4,9 @@
 # =============================================================================
 """Command bench: loop gain of the amplifier around the core after release.
 
-The loop is broken at pg between the amplifier's output switch (pg_ea) and
-everything else on pg (C_pg, the mirror gates, the other blocks). A voltage
+The loop is broken at pg between the amplifier's output switches and run
+capacitors (pg_ea) and everything else on pg (C_pg, the mirror gates, the
+amplifier's own tail and reference, the other blocks). A voltage
 and a current injection in turn give Tv and Ti, and
 T = (Tv*Ti - 1)/(Tv + Ti + 2). T is positive at DC for negative feedback.
 """
@@ -22,8 +23,38 @@ iprobe 0 pg_ea dc 0 ac {si}
 """
 
 
+def probed_ea():
+    """vref_ea with its output switches and run capacitors on a port pg_ea.
+
+    The Miller loop stays whole on the amplifier's side, while the tail and
+    the reference, biased from pg, stay on the core's side. With them on the
+    amplifier's side, their own loop through pg_ea stayed closed in the
+    opened network and gave it a right-half-plane pole at ss_cold (loop gain
+    below zero at DC).
+    """
+    text = (heldop.ROOT / "spice" / "vref_ea.spice").read_text()
+    body = text.split(".subckt vref_ea", 1)[1].split(".ends vref_ea", 1)[0]
+    lines = body.split("\n")
+    moved = 0
+    for k, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0] in ("xsw_on", "xsw_op") and fields[3] == "pg":
+            fields[3] = "pg_ea"
+        elif fields and fields[0].startswith("xcc_run") and fields[1] == "pg":
+            fields[1] = "pg_ea"
+        else:
+            continue
+        lines[k] = " ".join(fields)
+        moved += 1
+    if moved != 6:
+        heldop.fail("vref_ea holds no two output switches and four run capacitors on pg")
+    count = 1 + next(k for k, line in enumerate(lines[1:]) if not line.startswith("+"))
+    ports, rest = "\n".join(lines[:count]), "\n".join(lines[count:])
+    return f".subckt vref_ea_probe{ports.rstrip()} pg_ea\n{rest}.ends vref_ea_probe\n"
+
+
 def probed_analog():
-    """vref_analog with the amplifier's pg pins on pg_ea, and pg and pg_ea as ports.
+    """vref_analog with the probed amplifier, and pg and pg_ea as ports.
 
     Everything else, the wire loads and the instance order (which sets the
     mismatch draws) included, is vref_analog's own.
@@ -33,10 +64,11 @@ def probed_analog():
     lines = body.split("\n")
     count = 1 + next(k for k, line in enumerate(lines[1:]) if not line.startswith("+"))
     ports, rest = "\n".join(lines[:count]), "\n".join(lines[count:])
-    rest, count = re.subn(r"^(xea\s+\S+\s+\S+\s+\S+\s+\S+\s+)pg\b", r"\1pg_ea", rest, flags=re.M)
+    rest, count = re.subn(r"^(xea\s.*\skick)\s+vref_ea\s*$", r"\1 pg_ea vref_ea_probe", rest, flags=re.M)
     if count != 1:
-        heldop.fail("vref_analog holds no single xea line with pg as its fifth node")
-    return f".subckt vref_analog_probe{ports.rstrip()} pg pg_ea\n{rest}.ends vref_analog_probe\n"
+        heldop.fail("vref_analog holds no single xea line ending in kick vref_ea")
+    return (probed_ea() + f".subckt vref_analog_probe{ports.rstrip()} pg pg_ea\n"
+            f"{rest}.ends vref_analog_probe\n")
 
 
 def probed_name(node):
