@@ -279,3 +279,108 @@ runs of this tree that cover each row.
      - CI on a clean clone; ``signoff sim signoff/vref.toml offset`` at tt,
        ss_cold and ff_hot (0.2497, 0.25095 and 0.26943 mV, as before).
      - partly mended
+
+3. Findings on the calibrated tree
+==================================
+
+The tree after the held benches and the model were built was reviewed by
+its worst-corner runs; R24 to R31 came from that reading. The table has the
+same columns as the ones above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+     - Status
+   * - R24
+     - ``system`` at ff_hot and -40 C stopped at 2.787 us: the kick's
+       six-device pull-up stack sat deep in subthreshold with VDDA near
+       1 V, and its inner nodes, set by leakage alone, jumped between
+       time steps.
+     - blocks rows function, settle
+     - The pull-up is one rhigh resistor (9.3 Mohm, about 350 nA at tt),
+       so the kick follows VDDA from the start of the ramp; qs release it
+       as before (design note 41).
+     - ``system`` and ``startup`` at the three corners, -40 and 125 C.
+     - STATUS_R24
+   * - R25
+     - The calibrated output sat 4 to 9 mV high, and ss_cold met row 1
+       only on the nominal die: the residue lay on one side (0 to +1
+       step), and the nominal level was 603 mV at tt.
+     - blocks row 1
+     - A half leg of the trim DAC sits on ``trimn`` in the search and on
+       ``trimp`` from release, which centres the residue; one R2 unit is
+       drawn 0.121 unit short; the core mirror is 2,025 um2 a branch
+       (design notes 42 to 44).
+     - ``make cal-check`` with the residue against half a step;
+       ``system`` at tt; ``core_open`` over the 12 seeds; ``make yield``
+       at the three corners.
+     - STATUS_R25
+   * - R26
+     - At ss_cold every DC sweep of the held circuit stopped at its first
+       step, and ops far from their nodeset landed on a saddle at 188 mV
+       with the kick on.
+     - blocks rows 1, 2, model at ss_cold
+     - Held points are ops chained from the point before, each checked
+       against the reference window, with a short transient of the held
+       circuit where an op lands outside it (design note 46).
+     - ``drift``, ``line``, ``model`` and ``stab_core`` at ss_cold.
+     - STATUS_R26
+   * - R27
+     - The held decks rotated the Q1 role with ideal levels behind
+       1 kohm, ``selb = vdda - sel``, so the unit changing sides was half
+       on at both ends mid-edge.
+     - risks row 1
+     - The held decks drive the analog top through the kit buffers and
+       up-shifters that ``vref_top`` places ahead of it, from VDDL-level
+       sources with real edges (design note 48).
+     - ``drift`` against ``system`` at the same corner and temperature
+       (``doc/held-vs-system.md``).
+     - STATUS_R27
+   * - R28
+     - The live rotation was read 2.5 loop time constants after a start
+       in DEM state 0.
+     - risks row 1
+     - It is read over two whole periods after thirteen (8 tau), at both
+       temperature ends (design note 49).
+     - ``drift`` ripple beside row 1, over the 12 seeds.
+     - STATUS_R28
+   * - R29
+     - CI took 332 to 367 CPU-minutes against 240.
+     - blocks every landing
+     - The stops of note 7 are closed at their cause (the mirror's series
+       node and the units' self-heating, design note 45), and the held
+       benches end their calibration transient at ``done`` (design note
+       50). ngspice's own trtol (``xtrtol=7``) halved the time points but
+       stopped three of six start-up runs at DEM handovers, so it is not
+       used.
+     - ``doc/cpu-times.md`` from the CI run.
+     - STATUS_R29
+   * - R30
+     - ``stab_buf`` drove the buffer from an ideal source without C_bg,
+       and its planted fault (the 2 pF input capacitor) was caught only
+       because of that.
+     - risks row 6
+     - The bench takes M1, M3, the cascode bias, C_pg and C_bg from
+       ``vref_core`` and R2 from the resistor array; the planted fault is
+       the load mirror's gate taken from the output side (design note 40).
+     - ``stab_buf`` at the three corners; fault ``buf_mirror_side``.
+     - STATUS_R30
+   * - R31
+     - Smaller repairs: ``make sim`` failed on a fresh clone, command
+       benches lost the controller in a path with capital letters, the
+       DEM ring had no recovery from an upset, a record named a machine
+       path, ``cal-check`` and ``stab_core`` lacked figures.
+     - minor
+     - ``make sim`` builds the layout; the held benches copy the
+       controller into their run folder under a lowercase name and stop
+       when it does not load (design note 47); the pointer reloads unit 0
+       once a period (design note 39); records name paths relative to the
+       checkout.
+     - ``make logic`` (three upset cases); CI on a clean clone.
+     - STATUS_R31

@@ -150,6 +150,14 @@ module vref_sar_tb;
       $display("  %s %s", case_name, message);
   endtask
 
+  task automatic close_case(input string name);
+    cases++;
+    if (errors != 0) begin
+      failures++;
+      $display("MISS %s: %0d mismatches", name, errors);
+    end
+  endtask
+
   task automatic check_rotation(input int edge_index);
     if (!$onehot(sel))
       report($sformatf("edge %0d: sel %b is not one-hot", edge_index, sel));
@@ -254,11 +262,7 @@ module vref_sar_tb;
         highest_residue_mv = residue_mv;
     end
 
-    cases++;
-    if (errors != 0) begin
-      failures++;
-      $display("MISS %s: %0d mismatches", name, errors);
-    end
+    close_case(name);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -307,11 +311,7 @@ module vref_sar_tb;
     if (recovered < 0 || recovered > UNITS)
       report($sformatf("sel not back on unit 0 within %0d edges of the upset %b", UNITS, upset));
 
-    cases++;
-    if (errors != 0) begin
-      failures++;
-      $display("MISS %s: %0d mismatches", name, errors);
-    end
+    close_case(name);
   endtask
 
   // ---------------------------------------------------------------------------
