@@ -28,7 +28,7 @@ xmsn1 nsen nsen vssa vssa sg13_hv_nmos w=1u l=8u ng=1
 * stopped there. rpu carries about 350 nA into the saturated qs at 3.3 V and
 * 27 C, as the stack did, and 160 to 610 nA over the corners. Its TC of
 * -2300 ppm/K raises the current at 125 C, where Q2 and so qs carry more.
-* The node lags VDDA by about 1.5 us on the resistor's own capacitance.
+* On a fast ramp the kick lags VDDA, by about 1.4 us at ff_hot and -40 C.
 *
 * Self-heating is off on qs, as in the core's units. Their base current
 * (about 5 nA at 27 C) adds to R0's current and moves the output by about
