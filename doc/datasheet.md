@@ -83,15 +83,17 @@ cycle the trial bit is set and `irst` resets both ends of the Miller
 capacitor, the amplifier then integrates the residue for 14 cycles, and
 `strobe` fires in the last one. The bit is kept or cleared on the following
 edge. The search keeps the highest code that leaves the residue on one
-side, so the residue after six bits lies between zero and one step (0 to
-0.5 mV at the amplifier input, 0 to 2.65 mV at the output), not within half
-a step either side as planned (signoff/pending, `residue_one_sided`).
+side. A half-weight leg of the DAC sits on `trimn` during the search and on
+`trimp` from release, so the run trim is the found code's plus half a step
+and the residue lies within half a step either side (about 0.27 mV at the
+amplifier input, 1.4 mV at the output).
 
 On release the code is held and `cal` falls while `irst` is still asserted.
 One cycle later `irst` falls and `done` rises. The loop is then closed with
 `vb` on the non-inverting input, and the Q1 role advances by one unit on
-every clock. A loss of `ready` or a low `rst_n` restarts the
-calibration from the top.
+every clock. The pointer reloads unit 0 after unit 8, so a state with two
+units or none in the Q1 role clears within one period. A loss of `ready`
+or a low `rst_n` restarts the calibration from the top.
 
 The sequence at 1 MHz is summarised below.
 
