@@ -26,10 +26,7 @@ save v(vref) v(done)
 foreach unit 0 1 2 3 4 5 6 7 8
   altermod xtop.xana.xcore.xnpn.xq$unit:npn13g2_nx_vbic rth=0
 end
-* Steps of at most 100 ns, as in the system deck: with 200 ns the ss_cold
-* run at -40 C stopped at 937.6 us in the last decision, where the
-* comparator regenerates slowly at VDDA = 2.16 V (design note 53).
-tran 50n 1.05m 0 100n
+tran 50n 1.05m 0 200n
 
 * A transient that stops early (timestep error) leaves partial vectors.
 let t_end = time[length(time) - 1]

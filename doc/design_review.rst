@@ -31,10 +31,9 @@ run stands in the current tree.
        loop averages the rotation.
      - ``drift`` over the 12 seeds with rotation; a recorded run with the
        rotation stopped.
-     - ``drift`` over the 12 seeds in the CI run of e6ae8f9: 0.19 to
-       1.52 % and 6.2 to 45.3 ppm/C over 11 samples (sample 4 no figure);
-       the nine static states of a sample spread by up to 68 mV at 27 C
-       before the rotation averages them. ``make review`` r1 on one
+     - ``drift`` over the 12 seeds in the clean-clone run of 101a633: 0.22 to 0.66 %
+       and 11.0 to 27.9 ppm/C, every sample met. On an earlier tree
+       ``make review`` r1 on one
        mismatch die (seed 8, schematic leaves): 1.387 % and 19.5 ppm/C as
        the period mean of the nine states, 0.853 % and 38.9 ppm/C with the
        rotation stopped in state 0 (``doc/review-cases.md``)
@@ -58,9 +57,9 @@ run stands in the current tree.
        through release.
      - ``make cal-check``: +1.3, +3.1, -1.6, -2.6 mV forced, code within one
        of ideal.
-     - ``make cal-check`` at tt: 0, -1.6 and -2.6 mV land on the ideal
-       code; +1.3 and +3.1 mV did not finish within 175 us; ss_cold and
-       ff_hot not run
+     - ``make cal-check`` at tt, ss_cold and ff_hot before the mirror and
+       kick repairs: every code within one of the ideal, 19 of 21 cases
+       with the residue within half a step (``doc/cal-check.md``)
    * - R4
      - Switching the inverting input closed the core loop with positive
        feedback.
@@ -69,8 +68,9 @@ run stands in the current tree.
        calibration); the keep rule follows.
      - ``stab_core`` (positive return ratio T at DC means negative feedback)
        and ``startup``.
-     - ``stab_core`` at tt: T positive at DC (80.8 dB), 83 degrees at 11.2
-       kHz (bench run by hand); ``startup`` pending
+     - ``stab_core`` in the clean-clone run of 101a633: T positive at DC at the three corners,
+       73.6, 75.3 and 73.2 degrees at tt, ss_cold and ff_hot; ``startup``
+       met at the three corners, -40 and 125 C
    * - R5
      - With a 1 ms ramp the bits ran while VDDA was below 0.4 V and the code
        ended at 0.
@@ -78,8 +78,8 @@ run stands in the current tree.
      - A ``ready`` flag from the start-up block gates the sequence; its loss
        restarts calibration.
      - ``startup`` (1 ms ramp, ``rst_n`` at 10 us, both temperature ends).
-     - circuit built; ``startup`` bench built, see ``signoff/pending``;
-       reset test with a late ``ready`` not built
+     - ``startup`` met at the three corners, -40 and 125 C; the reset
+       test runs ``ready`` late, early and toggling (``make logic``)
    * - R6
      - The system bench read the output inside its own settling window.
      - risks rows 5, function
@@ -94,21 +94,23 @@ run stands in the current tree.
      - risks row 4
      - ``pg`` held to VDDA by C_pg, cascoded mirrors, buffer rejection.
      - ``psrr`` at the three corners.
-     - ``psrr`` 25.8 dB at tt and ss_cold, unmet, pending
+     - ``psrr`` in the clean-clone run of 101a633: 55.6, 56.6 and 55.6 dB at tt, ss_cold and
+       ff_hot
    * - R8
      - The white noise floor is about 80 uVrms at the planned currents.
      - stretch only
      - None within 60 uA; the stretch row prints unmet.
      - ``noise``.
-     - ``noise`` bench built; no value in the last sign-off run (operating
-       point); per-source table not built
+     - ``noise`` in the clean-clone run of 101a633: 129.7, 117.1 and 143.7 uVrms at tt,
+       ss_cold and ff_hot with its per-source table; the stretch row
+       prints unmet
    * - R9
      - The amplifier's input range missed ``va`` at the hot corner (0.53 V).
      - minor
      - Amplifier designed for 0.45 to 0.85 V.
      - ``offset`` at ``ff_hot`` and ``ss_cold``.
-     - ``offset`` runs at tt with 12 seeds only; ``ff_hot`` and ``ss_cold``
-       not run
+     - ``offset`` at the three corners (row ``offset_corners``) and over
+       the 12 seeds (-4.88 to +3.88 mV) in the clean-clone run of 101a633
    * - R10
      - The gain and mirror budget lines were short (g = 5.3, M1/M2 at
        -9.4 mV per %).
@@ -128,7 +130,7 @@ run stands in the current tree.
        precharged under ``irst``, is connected only in run.
      - ``make cal-check``; ``stab_core``.
      - split Cc in ``vref_ea``; ``make cal-check`` at tt; ``stab_core`` at
-       tt 83 degrees
+       tt 73.6 degrees
    * - R12
      - ``drift`` and ``line`` average static DEM states, so the switches'
        charge injection at each handover is not seen.
@@ -137,9 +139,10 @@ run stands in the current tree.
        live-rotation transients at the sweep ends are to be added.
      - ``drift`` and ``line`` with live rotation.
      - ``drift`` takes the shift and ripple of one live rotation at the
-       calibration temperature beside the static DEM states (design note
-       34): shift -1.33 mV and half ripple 0.06 mV at tt in the CI run of
-       e6ae8f9; ``line`` 0.24 mV at tt
+       calibration temperature beside the static DEM states; since design
+       note 49 at both temperature ends with the circuit's own drive:
+       half ripple 0.003 mV at tt and 0.11 to 0.40 mV over the 12 seeds,
+       ``line`` 0.19 mV at tt, in the clean-clone run of 101a633
    * - R13
      - ``ready`` sensed core current only, so a slow ramp could be calibrated
        while the amplifier was starved.
@@ -157,8 +160,8 @@ run stands in the current tree.
      - risks row 4
      - Second stage referred to VDDA (PMOS common source on ``pg``).
      - ``psrr``.
-     - PMOS common-source second stage on ``pg``; ``psrr`` still 25.8 dB,
-       unmet
+     - PMOS common-source second stage on ``pg``; ``psrr`` met at the three
+       corners (R7)
    * - R15
      - At release the ``pg_cal`` bias was off while ``irst`` still tied the
        amplifier output to it.
@@ -202,10 +205,9 @@ runs of this tree that cover each row.
        options`` (design notes 7, 29, 30).
      - ``system`` at tt, ss_cold and ff_hot at their own temperature, -40
        and 125 C; the held points of ``drift``; ``make cal-check``.
-     - ff_hot at -40 C still stops in power-up; the held benches now run
-       on DC sweeps of the calibrated die (design notes 33 to 35) and stop
-       only at ss_cold, where every DC sweep of the held circuit stops
-       after its first point
+     - every ``system`` and ``startup`` run of the clean-clone run of 101a633
+       completes, and the held points reach every corner and seed (design
+       notes 41, 45, 46 and 53)
    * - R17
      - Each bit's reset shorted ``ea_out`` onto ``pg_cal``, the core's live
        bias in calibration; the core current collapsed and a positive
@@ -226,8 +228,8 @@ runs of this tree that cover each row.
        calibration temperature (design note 34); a DC search in place of
        the calibration transient was tried and dropped (design note 36).
      - ``drift``, ``line``; ``doc/cpu-times.md``.
-     - the CPU budget is not met, mostly by ``startup`` (1 ms ramp, six
-       runs) and ``system``; ``doc/cpu-times.md`` and ``signoff/pending``
+     - the CPU budget is not met (R29); ``doc/cpu-times.md`` and
+       ``signoff/pending``
    * - R19
      - Rejection 25.8 dB at 100 kHz: ``pg`` follows VDDA to 3.5 % and M3
        turns that into current.
@@ -235,14 +237,13 @@ runs of this tree that cover each row.
      - ``pg`` tracking (the core mirror's gates add 15 pF from ``pg`` to
        VDDA), C_bg 40 pF at ``vbg``.
      - ``psrr`` at three corners, with its node table.
-     - met at the three corners since the held op converges without the
-       dummy units (design note 33): 55.46, 56.47 and 55.35 dB at tt,
-       ss_cold and ff_hot in scratch runs
+     - met at the three corners: 55.6, 56.6 and 55.6 dB at tt, ss_cold and
+       ff_hot in the clean-clone run of 101a633
    * - R20
      - Core mirror devices of 64 um2 give about 0.22 % per ratio against
        the plan's 0.06 %.
      - blocks row 1
-     - Each branch 1600 um2 (two 40u/20u devices in series).
+     - Each branch 2,025 um2, one 45u/45u device (design notes 44, 45).
      - ``drift`` over the 12 seeds.
      - ``core_open`` over the 12 seeds gives 0.065 and 0.066 % per ratio
        against 0.06 % (rows ``mirror_sigma_m2`` and ``mirror_sigma_m3``,
