@@ -368,9 +368,12 @@ same columns as the ones above.
        because of that.
      - risks row 6
      - The bench takes M1, M3, the cascode bias, C_pg and C_bg from
-       ``vref_core`` and R2 from the resistor array; the planted fault is
-       the load mirror's gate taken from the output side (design note 40).
-     - ``stab_buf`` at the three corners; fault ``buf_mirror_side``.
+       ``vref_core`` and R2 from the resistor array. No size slip of the
+       buffer or of Riso lowered the margin below 62 degrees, so the
+       planted circuit fault moved to the amplifier's first-stage load
+       (design note 40).
+     - ``stab_buf`` at the three corners; fault ``ea_load_fingers``
+       against ``offset_corners``.
      - STATUS_R30
    * - R31
      - Smaller repairs: ``make sim`` failed on a fresh clone, command

@@ -33,40 +33,47 @@ clock (dynamic element matching), because the kit gives each npn instance a
 
 ## 2. Results
 
-The figures below come from the whole `signoff run signoff/vref.toml` of the
-CI run of commit e6ae8f9 on a fresh clone, with the extracted `vref_qarray`,
-`vref_rarray`, `vref_pair` and `vref_route` and the other blocks as schematic.
-Runs that stopped with a timestep error (design note 7) are marked "stops";
-rows not met or not measured are listed with their reasons in
-`signoff/pending`. The held benches calibrate with the controller and then
-sweep the nine DEM states in DC (design notes 33 to 35).
+The figures below come from the whole `signoff run signoff/vref.toml` of a
+`.ci/run` on a clean clone of commit 101a633, with an empty HOME, with the
+extracted `vref_qarray`, `vref_rarray`, `vref_pair` and `vref_route` and the
+other blocks as schematic. In that commit the `startup` bench was a plain
+deck, and its ss_cold run at -40 C stopped at 937.6 us in the last decision
+of the calibration (design note 53). The bench now repeats such a run once
+with 100 ns steps. Its ss_cold rows come from that bench run on its own
+(`STARTUP_RUN`), the other four start-up figures from the clean-clone run.
+Rows not met or not built are listed with their reasons in
+`signoff/pending`.
 
 | row | figure | limit | tt 27 C | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C |
 |---|---|---|---|---|---|---|
-| function (`system`) | output after calibration | 591 to 609 mV | 603.0 mV | 601.5 / 603.5 mV | 604.3 / 608.9 mV | stops at 2.8 us / 600.4 mV |
-| 5, settling (`system`) | from ramp start to within 6 mV | 200 us | 48.1 us | 40.8 / 66.6 us | 57.0 / 93.1 us | - / 134.5 us |
-| 7, supply current (`system`) | from VDDA after calibration | 60 uA | 44.6 uA | | | |
-| start-up (`startup`) | output after a 1 ms ramp | 591 to 609 mV | | 601.5 / 603.5 mV | 604.3 / 608.9 mV | 599.8 / 600.4 mV |
-| 1, accuracy (`drift`) | largest error, -40 to 125 C | 1.5 % | 0.47 % | | no figure | 0.42 % |
-| 2, drift (`drift`) | box method, -40 to 125 C | 75 ppm/C | 22.6 ppm/C | | no figure | 12.2 ppm/C |
-| 3, line (`line`) | 2.3 to 3.6 V, held code | 2 mV | 0.24 mV | | 0.17 mV | 0.38 mV |
-| 4, supply rejection (`psrr`) | 100 kHz | 30 dB | 55.5 dB | | 56.5 dB | 55.4 dB |
-| noise (`noise`, stretch) | 10 Hz to 100 kHz | 50 uVrms | 129.9 uVrms | | 117.3 uVrms | 144.0 uVrms |
-| 6, buffer margin (`stab_buf`) | into the extracted route and 2 pF | 55 deg | 67.6 deg | | 69.4 deg | 65.6 deg |
-| core margin (`stab_core`) | core loop after release | 55 deg | 81.1 deg | | no figure | no figure |
-| model (`model`) | model against transistors, -40 to 125 C | 2 mV | 0.33 mV | | no figure | 0.21 mV |
-| offset at the corners | before calibration, no mismatch | -14 to 14 mV | 0.25 mV | | 0.25 mV | 0.27 mV |
+| function (`system`) | output after calibration | 591 to 609 mV | 600.10 mV | 598.61 / 600.48 mV | 601.35 / 605.76 mV | 596.89 / 597.31 mV |
+| 5, settling (`system`) | from ramp start to within 6 mV | 200 us | 47.8 us | 42.1 / 63.7 us | 58.8 / 87.3 us | 129.9 / 133.3 us |
+| 7, supply current (`system`) | from VDDA after calibration | 60 uA | 45.1 uA | | | |
+| start-up (`startup`) | output after a 1 ms ramp | 591 to 609 mV | | 598.60 / 600.47 mV | STARTUP_SS | STARTUP_FF |
+| 1, accuracy (`drift`) | largest error, -40 to 125 C | 1.5 % | 0.23 % | | 0.96 % | 0.51 % |
+| 2, drift (`drift`) | box method, -40 to 125 C | 75 ppm/C | 19.8 ppm/C | | 43.8 ppm/C | 9.9 ppm/C |
+| 3, line (`line`) | 2.3 to 3.6 V, held code | 2 mV | 0.19 mV | | 0.10 mV | 0.40 mV |
+| 4, supply rejection (`psrr`) | 100 kHz | 30 dB | 55.6 dB | | 56.6 dB | 55.6 dB |
+| noise (`noise`, stretch) | 10 Hz to 100 kHz | 50 uVrms | 129.7 uVrms | | 117.1 uVrms | 143.7 uVrms |
+| 6, buffer margin (`stab_buf`) | into the extracted route and 2 pF | 55 deg | 67.5 deg | | 69.1 deg | 65.9 deg |
+| core margin (`stab_core`) | core loop after release | 55 deg | 73.6 deg | | 75.3 deg | 73.2 deg |
+| model (`model`) | model against transistors, -40 to 125 C | 2 mV | 0.31 mV | | 0.39 mV | 0.22 mV |
+| offset at the corners | before calibration, no mismatch | -14 to 14 mV | 0.38 mV | | 0.39 mV | 0.39 mV |
 
-Over the 12 mismatch seeds at tt, 11 drift runs give 0.19 to 1.52 % of
-accuracy (sample 8 over the limit) and 6.2 to 45.3 ppm/C, and sample 4 has
-no operating point in one DEM state; the amplifier's offset before
-calibration spans -5.00 to +3.75 mV, and the core mirror ratios spread by
-0.065 and 0.066 % (1 sigma) against 0.06 %. The controller's benches give no
-failure and no unknown output, and the stock flow routes it with no
-violation, 798.4 ns of setup slack and 0.095 ns of hold slack at the slow
-and fast corners. The three planted faults are caught. `doc/cpu-times.md`
-has the CPU time of each bench, `doc/datasheet.md` the datasheet and
-`doc/cal-check.md` the calibration check.
+The nominal die reads 600.10 mV at tt and 27 C, and the worst corner,
+ss_cold at 125 C, reads 605.76 mV in `system` and 605.75 mV held after a
+-40 C calibration, 3.2 mV inside the 609 mV edge of row 1. Every run ended
+on code 31. Over the 12 mismatch seeds at tt the drift runs give 0.22 to
+0.66 % of accuracy and 11.0 to 27.9 ppm/C, with a half ripple of the
+rotation of 0.11 to 0.40 mV; the amplifier's offset before calibration
+spans -4.88 to +3.88 mV, and the core mirror ratios spread by 0.039 and
+0.050 % (1 sigma) against 0.06 %. The held benches agree with `system`
+within 0.05 mV at every corner and temperature end (`doc/held-vs-system.md`).
+The controller's benches give no failure and no unknown output, and the
+stock flow routes it with no violation, 798.4 ns of setup slack and
+0.095 ns of hold slack at the slow and fast corners. The planted faults are
+caught. `doc/cpu-times.md` has the CPU time of each bench, `doc/datasheet.md`
+the datasheet and `doc/cal-check.md` the calibration check.
 
 ## 3. Use
 

@@ -108,11 +108,12 @@ The sequence at 1 MHz is summarised below.
 
 ## 4. Electrical characteristics
 
-The figures below come from the whole `signoff run signoff/vref.toml` of the
-CI run of commit e6ae8f9 on a fresh clone. In it `vref_qarray`,
+The figures below come from the whole `signoff run signoff/vref.toml` of a
+`.ci/run` on a clean clone of commit 101a633. In it `vref_qarray`,
 `vref_rarray`, `vref_pair` and `vref_route` are extracted and the other
-blocks are schematic. A figure marked "stops" comes from a run that ended
-with a timestep error (design note 7).
+blocks are schematic. The start-up figures at ss_cold come from the
+`startup` bench run on its own after it learned to repeat a stopped run
+(`STARTUP_RUN`, design note 53).
 
 The corners are tt (3.3 V, 27 C, typical passives), ss_cold (2.3 V, -40 C,
 wcs) and ff_hot (3.6 V, 125 C, bcs). The system and start-up rows are also
@@ -120,49 +121,54 @@ run at -40 and 125 C at every corner.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function | output after calibration, corner temperature | 591 to 609 mV | 603.0 mV | 604.3 mV | 600.4 mV |
-| function | output after calibration, -40 / 125 C | 591 to 609 mV | 601.5 / 603.5 mV | 604.3 / 608.9 mV | stops / 600.4 mV |
-| 1, accuracy | largest error from -40 to 125 C | 1.5 % | 0.47 % | no figure | 0.42 % |
-| 2, drift | box method, -40 to 125 C | 75 ppm/C | 22.6 ppm/C | no figure | 12.2 ppm/C |
-| 3, line | 2.3 to 3.6 V, held code | 2 mV | 0.24 mV | 0.17 mV | 0.38 mV |
-| 4, supply rejection | at 100 kHz | 30 dB | 55.5 dB | 56.5 dB | 55.4 dB |
-| 5, settling | ramp start to within 6 mV, corner temperature | 200 us | 48.1 us | 57.0 us | 134.5 us |
-| 5, settling | -40 / 125 C | 200 us | 40.8 / 66.6 us | 57.0 / 93.1 us | stops / 134.5 us |
-| 6, buffer margin | into the extracted route and 2 pF | 55 deg | 67.6 deg | 69.4 deg | 65.6 deg |
-| 7, supply current | from VDDA after calibration | 60 uA | 44.6 uA | 40.8 uA | 48.2 uA |
-| start-up | output after a 1 ms ramp, -40 / 125 C | 591 to 609 mV | 601.5 / 603.5 mV | 604.3 / 608.9 mV | 599.8 / 600.4 mV |
-| core margin | core loop, closed after calibration | 55 deg | 81.1 deg | no figure | no figure |
-| noise (stretch) | 10 Hz to 100 kHz, from .noise | 50 uVrms | 129.9 uVrms | 117.3 uVrms | 144.0 uVrms |
-| model | model against transistors | 2 mV | 0.33 mV | no figure | 0.21 mV |
-| offset | before calibration, no mismatch | -14 to 14 mV | 0.25 mV | 0.25 mV | 0.27 mV |
+| function | output after calibration, corner temperature | 591 to 609 mV | 600.10 mV | 601.35 mV | 597.31 mV |
+| function | output after calibration, -40 / 125 C | 591 to 609 mV | 598.61 / 600.48 mV | 601.35 / 605.76 mV | 596.89 / 597.31 mV |
+| 1, accuracy | largest error from -40 to 125 C | 1.5 % | 0.23 % | 0.96 % | 0.51 % |
+| 2, drift | box method, -40 to 125 C | 75 ppm/C | 19.8 ppm/C | 43.8 ppm/C | 9.9 ppm/C |
+| 3, line | 2.3 to 3.6 V, held code | 2 mV | 0.19 mV | 0.10 mV | 0.40 mV |
+| 4, supply rejection | at 100 kHz | 30 dB | 55.6 dB | 56.6 dB | 55.6 dB |
+| 5, settling | ramp start to within 6 mV, corner temperature | 200 us | 47.8 us | 58.8 us | 133.3 us |
+| 5, settling | -40 / 125 C | 200 us | 42.1 / 63.7 us | 58.8 / 87.3 us | 129.9 / 133.3 us |
+| 6, buffer margin | into the extracted route and 2 pF | 55 deg | 67.5 deg | 69.1 deg | 65.9 deg |
+| 7, supply current | from VDDA after calibration | 60 uA | 45.1 uA | 41.3 uA | 49.0 uA |
+| start-up | output after a 1 ms ramp, -40 / 125 C | 591 to 609 mV | 598.60 / 600.47 mV | STARTUP_SS | STARTUP_FF |
+| core margin | core loop, closed after calibration | 55 deg | 73.6 deg | 75.3 deg | 73.2 deg |
+| noise (stretch) | 10 Hz to 100 kHz, from .noise | 50 uVrms | 129.7 uVrms | 117.1 uVrms | 143.7 uVrms |
+| model | model against transistors | 2 mV | 0.31 mV | 0.39 mV | 0.22 mV |
+| offset | before calibration, no mismatch | -14 to 14 mV | 0.38 mV | 0.39 mV | 0.39 mV |
 | | calibration code | | 31 | 31 | 31 |
-| | `done` after the ramp starts | | 127.5 us | 130.5 us | 125.5 us |
+| | `done` after the ramp starts | | 125.5 us | 135.5 us | 129.5 us |
 
 The supply current is bounded at tt alone; the ss_cold and ff_hot figures
 are printed by the same runs. The held benches calibrate with the
-controller and sweep the nine DEM states in DC (design notes 33 to 35). At
-ss_cold every DC sweep of the held circuit stops after its first point, so
-rows 1 and 2 and the model have no figure there. The accuracy figure moves
-the static period means by the difference that one rotating transient
-shows at the calibration temperature (-1.33 mV at tt, -2.52 mV at ff_hot)
-and adds its half ripple (0.06 and 0.14 mV) either side.
+controller at the corner's own temperature, hold the code and take the nine
+DEM states through temperature and supply, driven through the IP's own kit
+buffers and up-shifters (design notes 46 to 49). Row 1 moves the static
+period means by the shift that a live rotation shows at each temperature
+end and adds its half ripple either side. The held output agrees with the
+whole circuit within 0.05 mV at every corner and temperature end
+(`doc/held-vs-system.md`).
 
 The mismatch run holds 12 fixed seeds at tt. Its figures are given below.
 
 | row | figure | limit | 12 samples |
 |---|---|---|---|
-| 1, accuracy | largest error from -40 to 125 C | 1.5 % | 0.19 to 1.52 % over 11, sample 8 over; sample 4 no figure |
-| 2, drift | box method, -40 to 125 C | 75 ppm/C | 6.2 to 45.3 ppm/C over 11; sample 4 no figure |
-| ripple | half peak-to-peak of the rotation, calibration temperature | 0.5 mV (plan) | 0.24 to 1.25 mV over 11 |
-| offset | before calibration | reported | -5.00 to +3.75 mV |
-| mirror | M2/M1 and M3/M1, 1 sigma | 0.06 % | 0.065 and 0.066 % |
+| 1, accuracy | largest error from -40 to 125 C | 1.5 % | 0.22 to 0.66 % |
+| 2, drift | box method, -40 to 125 C | 75 ppm/C | 11.0 to 27.9 ppm/C |
+| ripple | half peak-to-peak of the rotation, both temperature ends | 0.5 mV (plan) | 0.11 to 0.40 mV |
+| offset | before calibration | reported | -4.88 to +3.88 mV |
+| mirror | M2/M1 and M3/M1, 1 sigma | 0.06 % | 0.039 and 0.050 % |
 
 ## 5. Typical curves
 
 The pictures of this section are drawn by `doc/plots.py` (`make
 datasheet-plots`) from the run folders under build/signoff. The script
 runs again the decks that keep no curve (system, psrr, stab_buf), each with
-its own `wrdata`, in build/plots.
+its own `wrdata`, in build/plots. They were drawn from the CI run of commit
+e6ae8f9 and its decks, before the level, kick, mirror and held-bench
+repairs of design notes 41 to 53, and were not drawn again for the figures
+of section 4, so their levels sit about 3 mV above those of section 4 and
+ss_cold has no transistor curve in them.
 
 ### 5.1 Output against temperature
 
@@ -275,20 +281,18 @@ The four drawn leaves are shown below, as rendered by `layout/plot.py`
 
 ## 9. Rows not met
 
-The rows below stand in signoff/pending. Each is given with its best figure
-from the CI run of section 4.
+Every binding row of the specification is met in the run of section 4. The
+rows below are the stretch row and the project's own open items in
+signoff/pending.
 
-| row | limit | best figure | open because |
+| item | limit | best figure | open because |
 |---|---|---|---|
-| 1, accuracy (mismatch) | 1.5 % | 0.19 to 1.52 % over 11 samples | sample 8 reads 607.3 mV (rotating) and sample 4 has no operating point in DEM state 2 |
-| 1, accuracy (corners) | 1.5 % | 0.47 % at tt, 0.42 % at ff_hot | every DC sweep of the held circuit stops at ss_cold, where the model predicts 609.5 mV at 125 C |
-| 2, drift (corners and mismatch) | 75 ppm/C | 22.6 and 12.2 ppm/C, 6.2 to 45.3 ppm/C over 11 samples | as row 1 |
-| 5, settling | 200 us | 40.8 to 134.5 us in five of six runs | ff_hot at -40 C stops in power-up at 2.787 us (design note 7) |
-| core margin | 55 deg | 81.1 deg at tt | the opened loop's power-up stops at 13.0 us at ss_cold, and its op does not finish within 15 minutes at ff_hot |
-| model | 2 mV | 0.33 and 0.21 mV at tt and ff_hot | the held sweep stops at ss_cold |
-| mirror sigma | 0.06 % | 0.065 and 0.066 % | the core mirror is sized at the budget's edge (R20) |
-| noise (stretch) | 50 uVrms | 117.3 uVrms at ss_cold | set by the amplifier's output mirrors and out of reach at the planned currents |
+| noise (stretch) | 50 uVrms | 117.1 uVrms at ss_cold | set by the amplifier's output mirrors and out of reach at the planned currents (R8) |
+| drift (stretch) | 40 ppm/C | 9.9 ppm/C at ff_hot, 43.8 ppm/C at ss_cold | the ss tilt (design note 52) |
+| CPU budget | 240 CPU-minutes | CPU_FIGURE | start-up runs of 1 ms at six corners and temperatures, and the held benches (doc/cpu-times.md) |
+| comparator at low supply | | start-up at ss_cold and -40 C completes only with 100 ns steps | the comparator decides slowly at VDDA near 2.1 V (design note 53) |
 
-The project's own open items (CPU budget, the one-sided calibration
-residue, the ripple-path AC run, `ready` settling, review cases and
-crossings) are listed in signoff/pending with their reasons.
+The ripple-path AC run, `ready` settling, the review cases, the crossings,
+the calibration check's two listed misses, the DEM handover and the
+extracted array's self-heating flag are listed in signoff/pending with their
+reasons.

@@ -576,9 +576,15 @@ branch current that puts `vbg` at 600 mV. At tt, ss_cold and ff_hot
 that capacitor no longer sets the margin in the circuit. None of the size
 slips tried on the buffer lowered the margin (a ten times wider input pair
 gave 62 degrees, a longer or wider load mirror, a smaller or larger tail
-and 2 pF at `vout` or at the mirror node all gave 62 to 107 degrees), so
-the planted buffer fault is now the load mirror's gate taken from the
-output side, which turns the feedback positive.
+and 2 pF at `vout` or at the mirror node all gave 62 to 107 degrees, and
+Riso from 200 ohm to 20 kohm in the schematic route 62 to 98 degrees). The
+load mirror's gate taken from the output side leaves the loop gain with no
+unity crossing, so the bench gives no figure, and the sign-off's fault
+check counts only a row that goes from met to missed. The planted circuit
+fault is therefore now in the amplifier: its dp diode load drawn with six
+of eight fingers moves the offset before calibration to -28.3, -26.2 and
+-32.4 mV at tt, ss_cold and ff_hot (scratch runs of the `offset` bench),
+which row `offset_corners` catches.
 
 ## 41. Kick pull-up stack stopped the ff_hot power-up at -40 C
 
@@ -1013,19 +1019,25 @@ which changes the array's pattern. Not made.
 ## 53. Start-up run at ss_cold and -40 C stopped in the last decision
 
 With the repairs of notes 41 to 45 the `startup` run at ss_cold and -40 C
-stopped at 937.58 us ("timestep too small" named in `xq1`), while its
+stopped at 937.58 us ("timestep too small", named in `xq1`), while its
 other five runs and every `system` run completed (scratch runs of
-`signoff sim signoff/vref.toml startup`). On the 1 ms ramp to 2.3 V the
-calibration there runs from VDDA = 1.9 V (where `ready` rises) to 2.16 V.
-A copy with every node saved from 930 us shows the last strobe: the
-comparator's inputs stand 56 mV apart (`ea_out` 0.70 V, `ea_ref` 0.76 V),
-yet its output node `op` needs about 50 ns to fall from 2.07 to 1.25 V,
-because the hv NMOS pair, with its gates near 0.7 V, is barely on at ss
-and -40 C. A `system` run at ss_cold with VDDA held at 2.16 V stopped the
-same way at 86.7 us, during a strobe, while at 2.3 V it completes. The
-same deck with steps of at most 100 ns (as in the `system` deck) instead
-of 200 ns completed (601.342 mV, `done` at 939.5 us, 17 CPU-minutes), and
-the start-up deck now uses 100 ns. The slow decision at the bottom of the
-supply range is a property of the comparator (open): a pair biased from a
-defined current, or `ready` held until the comparator has headroom, would
-remove it.
+`signoff sim signoff/vref.toml startup`, and the same stop in the
+clean-clone run of 101a633). On the 1 ms ramp to 2.3 V the calibration
+there runs from VDDA = 1.9 V, where `ready` rises, to 2.16 V. A copy with
+every node saved from 930 us shows the last strobe: the comparator's inputs
+stand 56 mV apart (`ea_out` 0.70 V, `ea_ref` 0.76 V), yet its output node
+`op` needs about 50 ns to fall from 2.07 to 1.25 V, because the hv NMOS
+pair, with its gates near 0.7 V, is barely on at ss and -40 C. A `system`
+run at ss_cold with VDDA held at 2.16 V stopped the same way at 86.7 us,
+during a strobe, while at 2.3 V it completes.
+
+The same deck with steps of at most 100 ns instead of 200 ns completed
+(601.342 mV, `done` at 939.5 us, 17 CPU-minutes), but with 100 ns the
+ff_hot run at -40 C stopped at 541.6 us, also in the calibration at low
+VDDA, where it completes with 200 ns. The `startup` bench is therefore a
+command bench that runs the deck with 200 ns and repeats a stopped run
+once with 100 ns, printing the repeat. This is a solver workaround, not a
+repair: the slow decision at the bottom of the supply range is a property
+of the comparator and stays open (`signoff/pending`, comparator_low_supply).
+A pair biased from a defined current, or `ready` held until the comparator
+has headroom, would remove it.
