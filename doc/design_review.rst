@@ -245,9 +245,9 @@ runs of this tree that cover each row.
      - blocks row 1
      - Each branch 2,025 um2, one 45u/45u device (design notes 44, 45).
      - ``drift`` over the 12 seeds.
-     - ``core_open`` over the 12 seeds gives 0.065 and 0.066 % per ratio
-       against 0.06 % (rows ``mirror_sigma_m2`` and ``mirror_sigma_m3``,
-       pending); the planted fault ``core_m3_finger`` is caught by
+     - ``core_open`` over the 12 seeds gives 0.039 and 0.050 % per ratio
+       in the clean-clone run of 101a633 (rows ``mirror_sigma_m2`` and ``mirror_sigma_m3``
+       met); the planted fault ``core_m3_finger`` is caught by
        ``mirror_m3``
    * - R21
      - ``ready`` compares two copies of the same current, so at 125 C
@@ -263,9 +263,9 @@ runs of this tree that cover each row.
      - ``drift`` reports the worst instant over the read periods and the
        ripple beside it; C_bg 40 pF (pole near 28 kHz).
      - ``drift``.
-     - the drift bench prints the half ripple of a live rotation: 0.06 mV
-       at tt and 0.24 to 1.25 mV over 11 seeds in a scratch run, against
-       the plan's 0.5 mV (pending)
+     - half ripple of the live rotations at both temperature ends 0.003 mV
+       at tt and 0.11 to 0.40 mV over the 12 seeds in the clean-clone run of 101a633,
+       inside the plan's 0.5 mV
    * - R23
      - Smaller repairs: ``noise`` gave no value, ``offset.sp`` drove its
        controls from ideal sources and an ideal 50 fF load, reasons above
@@ -277,8 +277,8 @@ runs of this tree that cover each row.
        them; ``offset.sp`` drives its controls through kit buffers and the
        up-shifters and loads the amplifier with the comparator (design note
        27); the other items are listed in ``signoff/pending``.
-     - CI on a clean clone; ``signoff sim signoff/vref.toml offset`` at tt,
-       ss_cold and ff_hot (0.2497, 0.25095 and 0.26943 mV, as before).
+     - CI on a clean clone; ``offset`` at tt, ss_cold and ff_hot (0.38,
+       0.39 and 0.39 mV with the DAC's half leg in run, the clean-clone run of 101a633).
      - partly mended
 
 3. Findings on the calibrated tree
@@ -308,7 +308,10 @@ same columns as the ones above.
        so the kick follows VDDA from the start of the ramp; qs release it
        as before (design note 41).
      - ``system`` and ``startup`` at the three corners, -40 and 125 C.
-     - STATUS_R24
+     - every ``system`` run completes in the clean-clone run of
+       101a633 (ff_hot -40 C: 596.89 mV, settled at 129.9 us); the
+       ``startup`` run at ss_cold and -40 C needs the repeat of design
+       note 53
    * - R25
      - The calibrated output sat 4 to 9 mV high, and ss_cold met row 1
        only on the nominal die: the residue lay on one side (0 to +1
@@ -321,7 +324,12 @@ same columns as the ones above.
      - ``make cal-check`` with the residue against half a step;
        ``system`` at tt; ``core_open`` over the 12 seeds; ``make yield``
        at the three corners.
-     - STATUS_R25
+     - nominal die 600.10 mV at tt and 27 C; ss_cold 605.76 mV at 125
+       C, 3.2 mV inside row 1; mirror sigmas 0.039 and 0.050 %; ``make
+       cal-check`` 19 of 21 with the residue inside half a step before
+       the mirror and kick repairs (two listed misses); ``make yield``
+       per corner on the model (``doc/yield.md``), 95.5 % at ss_cold
+       before the single mirror devices
    * - R26
      - At ss_cold every DC sweep of the held circuit stopped at its first
        step, and ops far from their nodeset landed on a saddle at 188 mV
@@ -331,7 +339,9 @@ same columns as the ones above.
        against the reference window, with a short transient of the held
        circuit where an op lands outside it (design note 46).
      - ``drift``, ``line``, ``model`` and ``stab_core`` at ss_cold.
-     - STATUS_R26
+     - rows 1, 2 and model measured at ss_cold in the clean-clone run
+       of 101a633 (0.96 %, 43.8 ppm/C, 0.39 mV); ``stab_core`` 75.3
+       and 73.2 degrees at ss_cold and ff_hot
    * - R27
      - The held decks rotated the Q1 role with ideal levels behind
        1 kohm, ``selb = vdda - sel``, so the unit changing sides was half
@@ -342,7 +352,8 @@ same columns as the ones above.
        sources with real edges (design note 48).
      - ``drift`` against ``system`` at the same corner and temperature
        (``doc/held-vs-system.md``).
-     - STATUS_R27
+     - held output within 0.05 mV of ``system`` at every corner and
+       temperature end in the clean-clone run of 101a633
    * - R28
      - The live rotation was read 2.5 loop time constants after a start
        in DEM state 0.
@@ -350,7 +361,8 @@ same columns as the ones above.
      - It is read over two whole periods after thirteen (8 tau), at both
        temperature ends (design note 49).
      - ``drift`` ripple beside row 1, over the 12 seeds.
-     - STATUS_R28
+     - half ripple 0.003 mV at tt and 0.11 to 0.40 mV over the 12
+       seeds in the clean-clone run of 101a633
    * - R29
      - CI took 332 to 367 CPU-minutes against 240.
      - blocks every landing
@@ -361,7 +373,8 @@ same columns as the ones above.
        stopped three of six start-up runs at DEM handovers, so it is not
        used.
      - ``doc/cpu-times.md`` from the CI run.
-     - STATUS_R29
+     - not met: 382.2 CPU-minutes in the clean-clone run of 101a633
+       against 240 (pending ``cpu_budget``)
    * - R30
      - ``stab_buf`` drove the buffer from an ideal source without C_bg,
        and its planted fault (the 2 pF input capacitor) was caught only
@@ -374,7 +387,9 @@ same columns as the ones above.
        (design note 40).
      - ``stab_buf`` at the three corners; fault ``ea_load_fingers``
        against ``offset_corners``.
-     - STATUS_R30
+     - ``stab_buf`` 67.5, 69.1 and 65.9 degrees in the clean-clone run
+       of 101a633; the planted fault was caught by its offset rows in
+       scratch runs
    * - R31
      - Smaller repairs: ``make sim`` failed on a fresh clone, command
        benches lost the controller in a path with capital letters, the
@@ -387,4 +402,5 @@ same columns as the ones above.
        once a period (design note 39); records name paths relative to the
        checkout.
      - ``make logic`` (three upset cases); CI on a clean clone.
-     - STATUS_R31
+     - mended; cal-check, crossings and review cases not run again on
+       this tree (pending)

@@ -3,7 +3,7 @@
 ## 1. Whole-circuit runs
 
 The figures below are user CPU times of `signoff sim signoff/vref.toml system`
-runs of this tree, each measured with `/usr/bin/time` around the command,
+runs of earlier trees, each measured with `/usr/bin/time` around the command,
 seven runs at a time beside other jobs on the 8-core machine. The `system`
 run is 320 us of the whole circuit with its controller and the extracted
 `vref_qarray`, `vref_rarray`, `vref_pair` and `vref_route`.
@@ -49,31 +49,43 @@ time reversals; neither was kept.
 
 ## 3. Whole CI run
 
-`.ci/run` on a fresh clone of commit e6ae8f9, with an empty HOME, took
-2,962 s of wall time (49.4 minutes) and 19,928 s of CPU time (332.1
-CPU-minutes, user and system) on the 8-core machine, measured with
-`/usr/bin/time` around the script. The `minutes` limits of
-`signoff/vref.toml` bound each bench (system 30, startup 45, drift and line
-60, model 30, psrr, noise, stab_core and flow 15).
+`.ci/run` on a clean clone of commit 101a633, with an empty HOME, took
+22,934 s of CPU time (382.2 CPU-minutes, user and system) and 80.0 minutes
+of wall time on the 8-core machine, measured with `/usr/bin/time` around
+the script. Other simulations shared the machine for most of that run (up
+to 14 ngspice processes on the eight cores), so the wall time is inflated
+and the CPU time is the figure to compare. In that commit `startup` was a
+plain deck.
 
-The table below gives the time of each run of that check, read from the
-timestamps of its command file and its log. About eight runs shared the
-eight cores at any time, so each is close to its CPU time.
+The CPU time of the held benches' parts comes from the figures that each
+run prints (calibration transient, held points, live rotations); the others
+are estimated from the CPU time per run measured alone in scratch runs of
+the same tree.
 
-| bench | runs | time per run | sum | plan | note |
+| bench | runs | CPU per run | sum | plan | note |
 |---|---|---|---|---|---|
-| `startup` | 6 | 17.3 to 23.6 min | 127.8 min | 5 min | all six complete |
-| `drift` | 15 | 4.1 to 6.4 min | 83.3 min | 4 min | ss_cold and sample 4 stop in the held points |
-| `system` | 9 | 7.4 to 8.6 min | 64.1 min | 5 min | ff_hot at -40 C stops at 2.787 us; ss_cold and ff_hot each run twice at their own temperature |
-| `line` | 3 | 5.8 to 9.2 min | 21.1 min | 1 min | all three complete |
-| `model` | 3 | 4.4 to 6.7 min | 17.2 min | | ss_cold stops in the held points |
-| `stab_core` | 3 | up to 15 min | | 1 min | ff_hot runs out of its 15 minutes in the op of the opened loop |
-| `psrr`, `noise` | 6 | 0.3 to 5.3 min | 12.1 min | 1 min | |
-| `flow` | 1 | 2.0 min | 2.0 min | | two cores |
-| `offset`, `core_open` | 30 | about 5 s | 2.1 min | 1 min | |
-| `stab_buf`, `logic` | 4 | a few seconds | | 1 min | |
+| `startup` | 6 | about 24 min with 200 ns steps | about 140 min | 5 min | ss_cold at -40 C stops at 937.6 us and is now repeated with 100 ns steps (17 min) |
+| `drift` | 15 | 5.5 to 11.8 min | about 100 min | 4 min | calibration 130 to 163 s, held points 67 to 434 s, two live rotations 109 to 239 s |
+| `system` | 9 | about 8 min | about 70 min | 5 min | every run completes |
+| `line` | 3 | 4.0 to 18.3 min | about 26 min | 1 min | at ff_hot every supply point of every state is settled by a transient |
+| `model` | 3 | 4 to 9 min | about 18 min | | |
+| `stab_core`, `psrr`, `noise` | 9 | 0.3 to 6 min | about 20 min | 1 min | |
+| `flow` | 1 | 4.6 min | 4.6 min | | two cores |
+| `offset`, `core_open`, `stab_buf`, `logic` | 34 | seconds | about 3 min | 1 min | |
 
-The start-up runs alone take about 128 CPU-minutes and the system runs
-about 64, so the plan's 240 CPU-minutes and 45 minutes of wall time are not
-met. The time points of both sit on the clock and DEM edges, at about 80 a
-microsecond, and the 1 ms ramp of `startup` is the locked row's.
+The start-up runs alone take about 140 CPU-minutes, so the plan's 240
+CPU-minutes and 45 minutes of wall time are not met. Every time point of a
+whole-circuit run costs the PSP evaluation of about 420 MOS devices and
+the kit cells, and with the XSPICE parts ngspice lowers trtol to 1, so the
+clock and DEM edges take about 60 time points a microsecond after
+calibration (89,877 points for a 1.05 ms start-up run at tt, 23.5
+CPU-minutes, scratch run).
+
+## 4. Solver setting tried for the budget
+
+`xtrtol=7` gives back ngspice's own trtol. With it a 1.05 ms start-up run
+at tt took 47,314 time points and 10.4 CPU-minutes against 89,877 and
+23.5, and a `system` run about 3.3 CPU-minutes against 8. After the
+repairs of design note 45 all nine `system` runs completed with it, but
+three of the six `startup` runs stopped in run at DEM handovers (491.6,
+652.5 and 873.6 us), so it was not kept (design note 45).

@@ -59,6 +59,13 @@ deck's codes 0, 32 and 63.
 
 ## 4. Figures at the corners
 
+The tables of this section come from the tree before the DAC's half leg,
+the level trim of R2 and the single core mirror devices (design notes 42 to
+45), which moved the output down by about 3 mV. On the repaired tree the
+clean-clone run of 101a633 gives err_mv = 0.306, 0.389 and 0.220 mV at tt,
+ss_cold and ff_hot, where ss_cold now has transistor points; its per-point
+tables were not copied here.
+
 The figures below come from the model, fitted to block decks with the
 extracted `vref_qarray`, `vref_rarray`, `vref_pair` and `vref_route` and the
 other blocks as schematics, in one `signoff sim signoff/vref.toml model
