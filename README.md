@@ -87,7 +87,8 @@ The two set-up commands are:
 `make logic` runs the controller's Icarus benches (self-check around a
 behavioural analog side, and the reset test), `make flow` the stock
 OpenROAD flow on the controller at the slow and fast corners, and `make
-yield` the Monte Carlo of 10,000 dies on the model into `doc/yield.md`.
+yield` the Monte Carlo of 10,000 dies on the model at each corner into
+`doc/yield.md`.
 `make datasheet-plots` draws the curves of `doc/datasheet.md` from the runs
 under `build/signoff` and needs matplotlib.
 `make cal-check` runs the calibration bench with forced amplifier offsets and
@@ -119,4 +120,4 @@ failing item is listed in `signoff/pending` with its reason.
 | `numbat_vref/` | pi-model reduction of the route, curve figures, the model of errors and noise, its Monte Carlo, flow report figures |
 | `tests/` | pytest tests; `cases/` holds the project's own inputs, `faults/` the planted faults |
 | `signoff/` | configuration, the copy of the locked limits, `pending` |
-| `doc/` | datasheet and its plot script, model and yield, design review table, design notes, bench CPU times, calibration check, crossings, layout pictures |
+| `doc/` | datasheet and its plot script, model and yield, design review table, design notes, bench CPU times, calibration check, held against whole-circuit table, crossings, layout pictures |
