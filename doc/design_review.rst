@@ -88,7 +88,8 @@ run stands in the current tree.
      - ``system``; a copy with Cc ten times larger must report ``t_settle``
        beyond 143 us.
      - ``system`` follows the rule; ``make review`` r6 (Cc ten times larger)
-       reports ``t_settle`` 235.0 us (``doc/review-cases.md``)
+       reported ``t_settle`` 235.0 us on an earlier tree
+       (``doc/review-cases.md``), not run again on this tree
    * - R7
      - Riso and the loop alone cannot give 30 dB at 100 kHz.
      - risks row 4
@@ -152,7 +153,8 @@ run stands in the current tree.
      - ``startup`` with a planted amplifier offset.
      - ``ready`` needs the replica's current and the kick off; ``make
        review`` r13 (+12 mV planted, 1 ms ramp, tt) ended at 603.8 mV on
-       an earlier tree and stops at 635.6 us since (design note 7)
+       an earlier tree and stopped at 635.6 us on a later one; not run
+       again on this tree
    * - R14
      - With an NMOS second stage the Miller capacitor ties ``pg`` to ground
        above the dominant pole, so C_pg cannot hold the mirrors' source-gate
