@@ -39,8 +39,10 @@ extracted `vref_qarray`, `vref_rarray`, `vref_pair` and `vref_route` and the
 other blocks as schematic. In that commit the `startup` bench was a plain
 deck, and its ss_cold run at -40 C stopped at 937.6 us in the last decision
 of the calibration (design note 53). The bench now repeats such a run once
-with 100 ns steps. Its ss_cold rows come from that bench run on its own
-(`STARTUP_RUN`), the other four start-up figures from the clean-clone run.
+with 100 ns steps. The ss_cold start-up figure at -40 C comes from that
+run's deck with 100 ns steps, run again by hand in a copy of its folder
+(scratch), which is what the repeat runs; the other five start-up figures
+come from the clean-clone run.
 Rows not met or not built are listed with their reasons in
 `signoff/pending`.
 
@@ -49,7 +51,7 @@ Rows not met or not built are listed with their reasons in
 | function (`system`) | output after calibration | 591 to 609 mV | 600.10 mV | 598.61 / 600.48 mV | 601.35 / 605.76 mV | 596.89 / 597.31 mV |
 | 5, settling (`system`) | from ramp start to within 6 mV | 200 us | 47.8 us | 42.1 / 63.7 us | 58.8 / 87.3 us | 129.9 / 133.3 us |
 | 7, supply current (`system`) | from VDDA after calibration | 60 uA | 45.1 uA | | | |
-| start-up (`startup`) | output after a 1 ms ramp | 591 to 609 mV | | 598.60 / 600.47 mV | STARTUP_SS | STARTUP_FF |
+| start-up (`startup`) | output after a 1 ms ramp | 591 to 609 mV | | 598.60 / 600.47 mV | 601.34 / 605.77 mV | 596.88 / 597.30 mV |
 | 1, accuracy (`drift`) | largest error, -40 to 125 C | 1.5 % | 0.23 % | | 0.96 % | 0.51 % |
 | 2, drift (`drift`) | box method, -40 to 125 C | 75 ppm/C | 19.8 ppm/C | | 43.8 ppm/C | 9.9 ppm/C |
 | 3, line (`line`) | 2.3 to 3.6 V, held code | 2 mV | 0.19 mV | | 0.10 mV | 0.40 mV |

@@ -111,9 +111,11 @@ The sequence at 1 MHz is summarised below.
 The figures below come from the whole `signoff run signoff/vref.toml` of a
 `.ci/run` on a clean clone of commit 101a633. In it `vref_qarray`,
 `vref_rarray`, `vref_pair` and `vref_route` are extracted and the other
-blocks are schematic. The start-up figures at ss_cold come from the
-`startup` bench run on its own after it learned to repeat a stopped run
-(`STARTUP_RUN`, design note 53).
+blocks are schematic. In that commit `startup` was a plain deck, and its
+ss_cold run at -40 C stopped in the last decision of the calibration; that
+figure comes from the same deck with 100 ns steps, run again by hand in a
+copy of its folder (scratch), which is what the bench's repeat now runs
+(design note 53).
 
 The corners are tt (3.3 V, 27 C, typical passives), ss_cold (2.3 V, -40 C,
 wcs) and ff_hot (3.6 V, 125 C, bcs). The system and start-up rows are also
@@ -131,7 +133,7 @@ run at -40 and 125 C at every corner.
 | 5, settling | -40 / 125 C | 200 us | 42.1 / 63.7 us | 58.8 / 87.3 us | 129.9 / 133.3 us |
 | 6, buffer margin | into the extracted route and 2 pF | 55 deg | 67.5 deg | 69.1 deg | 65.9 deg |
 | 7, supply current | from VDDA after calibration | 60 uA | 45.1 uA | 41.3 uA | 49.0 uA |
-| start-up | output after a 1 ms ramp, -40 / 125 C | 591 to 609 mV | 598.60 / 600.47 mV | STARTUP_SS | STARTUP_FF |
+| start-up | output after a 1 ms ramp, -40 / 125 C | 591 to 609 mV | 598.60 / 600.47 mV | 601.34 / 605.77 mV | 596.88 / 597.30 mV |
 | core margin | core loop, closed after calibration | 55 deg | 73.6 deg | 75.3 deg | 73.2 deg |
 | noise (stretch) | 10 Hz to 100 kHz, from .noise | 50 uVrms | 129.7 uVrms | 117.1 uVrms | 143.7 uVrms |
 | model | model against transistors | 2 mV | 0.31 mV | 0.39 mV | 0.22 mV |
@@ -289,7 +291,7 @@ signoff/pending.
 |---|---|---|---|
 | noise (stretch) | 50 uVrms | 117.1 uVrms at ss_cold | set by the amplifier's output mirrors and out of reach at the planned currents (R8) |
 | drift (stretch) | 40 ppm/C | 9.9 ppm/C at ff_hot, 43.8 ppm/C at ss_cold | the ss tilt (design note 52) |
-| CPU budget | 240 CPU-minutes | CPU_FIGURE | start-up runs of 1 ms at six corners and temperatures, and the held benches (doc/cpu-times.md) |
+| CPU budget | 240 CPU-minutes | 382.2 CPU-minutes | start-up runs of 1 ms at six corners and temperatures, and the held benches (doc/cpu-times.md) |
 | comparator at low supply | | start-up at ss_cold and -40 C completes only with 100 ns steps | the comparator decides slowly at VDDA near 2.1 V (design note 53) |
 
 The ripple-path AC run, `ready` settling, the review cases, the crossings,
