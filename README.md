@@ -73,8 +73,11 @@ spans -4.88 to +3.88 mV, and the core mirror ratios spread by 0.039 and
 within 0.05 mV at every corner and temperature end (`doc/held-vs-system.md`).
 The controller's benches give no failure and no unknown output, and the
 stock flow routes it with no violation, 798.4 ns of setup slack and
-0.095 ns of hold slack at the slow and fast corners. The planted faults are
-caught. `doc/cpu-times.md` has the CPU time of each bench, `doc/datasheet.md`
+0.095 ns of hold slack at the slow and fast corners. In that run the planted faults core_m3_finger,
+dem_skips_unit and qarray_short_strips were caught; the buffer fault of
+that commit gave no figure instead of a missed row, and its replacement,
+ea_load_fingers, moved the offset to -26 to -32 mV in scratch runs of the
+offset bench. `doc/cpu-times.md` has the CPU time of each bench, `doc/datasheet.md`
 the datasheet and `doc/cal-check.md` the calibration check.
 
 ## 3. Use
