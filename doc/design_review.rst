@@ -375,8 +375,8 @@ same columns as the ones above.
        stopped three of six start-up runs at DEM handovers, so it is not
        used.
      - ``doc/cpu-times.md`` from the CI run.
-     - not met: 382.2 CPU-minutes in the clean-clone run of 101a633
-       against 240 (pending ``cpu_budget``)
+     - not met: 426.7 CPU-minutes and 62.7 minutes in the clean-clone
+       run of 9f8fa1b against 240 and 45 (pending ``cpu_budget``)
    * - R30
      - ``stab_buf`` drove the buffer from an ideal source without C_bg,
        and its planted fault (the 2 pF input capacitor) was caught only

@@ -42,7 +42,10 @@ of the calibration (design note 53). The bench now repeats such a run once
 with 100 ns steps. The ss_cold start-up figure at -40 C comes from that
 run's deck with 100 ns steps, run again by hand in a copy of its folder
 (scratch), which is what the repeat runs; the other five start-up figures
-come from the clean-clone run.
+come from the clean-clone run. A later clean-clone `.ci/run` of commit
+9f8fa1b, with the repeat, ended SIGNOFF PASS on every configuration with
+the same start-up figures (601.342 mV at ss_cold and -40 C after the
+repeat), in 62.7 minutes and 426.7 CPU-minutes.
 Rows not met or not built are listed with their reasons in
 `signoff/pending`.
 

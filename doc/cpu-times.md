@@ -49,6 +49,16 @@ time reversals; neither was kept.
 
 ## 3. Whole CI run
 
+`.ci/run` on a clean clone of commit 9f8fa1b, with an empty HOME, in a
+folder whose path holds capital letters, exited 0 with SIGNOFF PASS on
+every configuration. It took 25,599 s of CPU time (426.7 CPU-minutes, user
+and system) and 62.7 minutes of wall time on the 8-core machine, measured
+with `/usr/bin/time` around the script, with no other simulation running
+for most of it. Its `startup` run at ss_cold and -40 C stopped at 937.6 us
+as below and was repeated with 100 ns steps (601.342 mV), which is the
+largest single run, about 40 minutes of wall time. The table below comes
+from the earlier run of commit 101a633.
+
 `.ci/run` on a clean clone of commit 101a633, with an empty HOME, took
 22,934 s of CPU time (382.2 CPU-minutes, user and system) and 80.0 minutes
 of wall time on the 8-core machine, measured with `/usr/bin/time` around

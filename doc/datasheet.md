@@ -291,7 +291,7 @@ signoff/pending.
 |---|---|---|---|
 | noise (stretch) | 50 uVrms | 117.1 uVrms at ss_cold | set by the amplifier's output mirrors and out of reach at the planned currents (R8) |
 | drift (stretch) | 40 ppm/C | 9.9 ppm/C at ff_hot, 43.8 ppm/C at ss_cold | the ss tilt (design note 52) |
-| CPU budget | 240 CPU-minutes | 382.2 CPU-minutes | start-up runs of 1 ms at six corners and temperatures, and the held benches (doc/cpu-times.md) |
+| CPU budget | 240 CPU-minutes | 426.7 CPU-minutes | start-up runs of 1 ms at six corners and temperatures, and the held benches (doc/cpu-times.md) |
 | comparator at low supply | | start-up at ss_cold and -40 C completes only with 100 ns steps | the comparator decides slowly at VDDA near 2.1 V (design note 53) |
 
 The ripple-path AC run, `ready` settling, the review cases, the crossings,
