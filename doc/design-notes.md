@@ -867,7 +867,7 @@ The held benches now copy `build/rtl/vref_sar.vvp` into the run folder and
 name it `./vref_sar.vvp`, and a bench stops as soon as a line of ngspice's
 output says that the controller did not load. In a scratch check from a
 folder named `CapsDir`, the absolute path stopped the run after 0.17 s
-with "/tmp/heldtest/capsdir/vref_sar.vvp: Unable to open input file", and
+with "Unable to open input file" for the lowercased path, and
 the relative path ran.
 
 ## 48. Held drive through the buffers and up-shifters of vref_top
