@@ -44,7 +44,7 @@ xleg0b  leg0   pg  leg0m  vdda  sg13_hv_pmos w=8u l=8u ng=1
 * side, and the half step centres the residue to within half a step either way.
 xlinkh  nodeh  pg  node0  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; R link
 xlegha  leghm  pg  nodeh  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; half leg, I/128
-xleghb  legh   pg  leghm  vdda  sg13_hv_pmos w=8u l=8u ng=1
+xleghb  legh   pg  leghm  vdda  sg13_hv_pmos w=8u l=8u ng=1  ; second unit of the 2R leg
 
 * Termination leg takes the last I/128 to vssa, so the steered total is 63.5
 * LSB.
