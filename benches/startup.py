@@ -4,11 +4,8 @@
 # =============================================================================
 """Command bench: runs benches/startup.sp with the run's header and netlist.
 
-Where the transient stops with a timestep error, it runs once more with
-steps of at most 100 ns instead of 200 ns, and the repeat is printed. On
-the slow ramp the last decisions of the calibration fall at VDDA near
-2.1 V, where the comparator regenerates slowly, and one run of the six
-stopped there with each step limit (design note 53).
+The deck's controller is copied into the run folder under a lowercase name,
+because ngspice lowercases the d_cosim path (design note 47).
 """
 
 import os
@@ -18,7 +15,6 @@ import heldop
 
 FIGURES = ["vref_mv", "t_done_us"]
 TRAN = "tran 50n 1.05m 0 200n"
-TRAN_REPEAT = "tran 50n 1.05m 0 100n"
 
 
 def deck_text(run_dir, header, netlist):
@@ -40,12 +36,7 @@ def main():
     run_dir, header, netlist = heldop.environment()
     deck = deck_text(run_dir, header, netlist)
 
-    text = heldop.run(deck, run_dir / "startup.sp", check=False)
-    if heldop.STOPPED.search(text):
-        print("note: startup.sp stopped, repeated with steps of at most 100 ns")
-        text = heldop.run(deck.replace(TRAN, TRAN_REPEAT), run_dir / "startup_repeat.sp")
-    elif "error:" in text:
-        heldop.fail("startup.sp ended with an error, see startup.log")
+    text = heldop.run(deck, run_dir / "startup.sp")
     heldop.figures(text, FIGURES)
 
 

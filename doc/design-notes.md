@@ -1041,3 +1041,54 @@ repair: the slow decision at the bottom of the supply range is a property
 of the comparator and stays open (`signoff/pending`, comparator_low_supply).
 A pair biased from a defined current, or `ready` held until the comparator
 has headroom, would remove it.
+
+## 54. Comparator tail, and the solver's own trtol tried again
+
+The comparator's tail was a 0.3u/10u device. In a scratch deck of `vref_cmp`
+alone it took 275 ns to decide a 2 mV input at ss, -40 C and VDDA = 1.9 V,
+76 ns at 2.3 V and 33 ns at tt and 3.3 V. In a `system` run at tt and -40 C
+with `xtrtol=7` (scratch) the transient stopped at 75.559 us, after a
+decision of the calibration, while `dp` was still falling towards the tail
+node some 80 ns after the latch had settled. The tail is now 2u/1u: the
+same inputs are decided in 40 ns, 5.2 ns and 2.7 ns, and a 0.3 mV input is
+still decided the right way round at tt and at ss, -40 C (no mismatch in
+that deck). With the new tail the same `system` run completed with
+`xtrtol=7` in 22,920 time points.
+
+`xtrtol=7` was tried again for the CPU budget (design note 45), in scratch
+runs of `signoff sim` with the option added to a copy of
+`signoff/vref.toml`, with these circuit changes, each on the six `startup`
+runs:
+
+| change to the tree | what the runs did |
+|---|---|
+| switch drivers whose pairs overlap, so each unit touches both sides for 1.7 to 4.2 ns | the five runs read completed, but the output moved by -5 to -6 mV (tt, -40 C: 593.41 against 598.60 mV) |
+| non-overlapping make-before-break drivers (`ga` off through a 0.3u/16u NMOS, `gb` = sel nor ga), old tail | ff_hot at 125 C stopped at 491.61 us, both ss_cold runs stopped; the other three were not read to their end |
+| as above, tail 2u/1u | the four runs read stopped (tt at 125 C at 614.51 us in a DEM handover) |
+| `ga` off through a short NMOS and a 0.3u/16u limiter with a quiet gate, 20 fF on `ga`, tail 2u/1u | all six stopped |
+| as above, with 100 kohm from each unit's collector to its base | the five runs that ended stopped |
+
+The overlap shorts `va` to `vq2` through the unit that changes sides. With
+the first make-before-break drivers the leaving unit's `ga` stood 0.31 V
+above VDDA at the tt, 125 C stop (VDDA 2.03 V), lifted through the long
+pull-down's gate when its input rose, and that device's inner nodes jumped
+between steps. With the limiter the overshoot was 0.06 V and the handover
+order held at the three corners from VDDA = 1.9 to 3.6 V (in a scratch deck
+of two up-shifters and their drivers the entering unit was on 6.8 to 12.7
+ns before the leaving one let go), yet every run still stopped, each 12 to
+25 ns after a rising clock edge and always named in `xq1`. The one read
+(tt, 125 C, 525.52 us) stopped in a comparator decision of the calibration
+at VDDA = 1.73 V: `ready` lets the search start below the 2.3 V minimum of
+the supply range. None of the driver changes is kept; the tail is. The DEM
+handover still breaks before it makes (`signoff/pending`,
+dem_handover_break), and `ready`'s supply threshold is listed under
+ready_settled.
+
+With XSPICE's trtol of 1 and the new tail, all six `startup` runs and all
+nine `system` runs completed (scratch runs of `signoff sim
+signoff/vref.toml` on this tree), each on its first attempt, with the same
+figures as before to within 0.01 mV and the same codes. The ss_cold run at
+-40 C, which had stopped in its last decision (note 53), completed with
+steps of 200 ns (601.343 mV, `done` at 939.5 us, 20.8 CPU-minutes). The
+`startup` bench therefore no longer repeats a stopped run: a stop fails
+it. Note 53 is closed.
