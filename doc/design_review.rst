@@ -31,8 +31,8 @@ run stands in the current tree.
        loop averages the rotation.
      - ``drift`` over the 12 seeds with rotation; a recorded run with the
        rotation stopped.
-     - ``drift`` over the 12 seeds in the clean-clone run of 101a633: 0.22 to 0.66 %
-       and 11.0 to 27.9 ppm/C, every sample met. On an earlier tree
+     - ``drift`` over the 12 seeds in the clean-clone run of bee1255: 0.22 to 0.66 %
+       and 10.9 to 27.9 ppm/C, every sample met. On an earlier tree
        ``make review`` r1 on one
        mismatch die (seed 8, schematic leaves): 1.387 % and 19.5 ppm/C as
        the period mean of the nine states, 0.853 % and 38.9 ppm/C with the
@@ -68,7 +68,7 @@ run stands in the current tree.
        calibration); the keep rule follows.
      - ``stab_core`` (positive return ratio T at DC means negative feedback)
        and ``startup``.
-     - ``stab_core`` in the clean-clone run of 101a633: T positive at DC at the three corners,
+     - ``stab_core`` in the clean-clone run of bee1255: T positive at DC at the three corners,
        73.6, 75.3 and 73.2 degrees at tt, ss_cold and ff_hot; ``startup``
        met at the three corners, -40 and 125 C
    * - R5
@@ -95,14 +95,14 @@ run stands in the current tree.
      - risks row 4
      - ``pg`` held to VDDA by C_pg, cascoded mirrors, buffer rejection.
      - ``psrr`` at the three corners.
-     - ``psrr`` in the clean-clone run of 101a633: 55.6, 56.6 and 55.6 dB at tt, ss_cold and
+     - ``psrr`` in the clean-clone run of bee1255: 55.6, 56.6 and 55.6 dB at tt, ss_cold and
        ff_hot
    * - R8
      - The white noise floor is about 80 uVrms at the planned currents.
      - stretch only
      - None within 60 uA; the stretch row prints unmet.
      - ``noise``.
-     - ``noise`` in the clean-clone run of 101a633: 129.7, 117.1 and 143.7 uVrms at tt,
+     - ``noise`` in the clean-clone run of bee1255: 129.7, 117.1 and 143.7 uVrms at tt,
        ss_cold and ff_hot with its per-source table; the stretch row
        prints unmet
    * - R9
@@ -111,7 +111,7 @@ run stands in the current tree.
      - Amplifier designed for 0.45 to 0.85 V.
      - ``offset`` at ``ff_hot`` and ``ss_cold``.
      - ``offset`` at the three corners (row ``offset_corners``) and over
-       the 12 seeds (-4.88 to +3.88 mV) in the clean-clone run of 101a633
+       the 12 seeds (-4.88 to +3.88 mV) in the clean-clone run of bee1255
    * - R10
      - The gain and mirror budget lines were short (g = 5.3, M1/M2 at
        -9.4 mV per %).
@@ -143,7 +143,7 @@ run stands in the current tree.
        calibration temperature beside the static DEM states; since design
        note 49 at both temperature ends with the circuit's own drive:
        half ripple 0.003 mV at tt and 0.11 to 0.40 mV over the 12 seeds,
-       ``line`` 0.19 mV at tt, in the clean-clone run of 101a633
+       ``line`` 0.19 mV at tt, in the clean-clone run of bee1255
    * - R13
      - ``ready`` sensed core current only, so a slow ramp could be calibrated
        while the amplifier was starved.
@@ -207,9 +207,9 @@ runs of this tree that cover each row.
        options`` (design notes 7, 29, 30).
      - ``system`` at tt, ss_cold and ff_hot at their own temperature, -40
        and 125 C; the held points of ``drift``; ``make cal-check``.
-     - every ``system`` and ``startup`` run of the clean-clone run of 101a633
+     - every ``system`` and ``startup`` run of the clean-clone run of bee1255
        completes, and the held points reach every corner and seed (design
-       notes 41, 45, 46 and 53)
+       notes 41, 45, 46, 53 and 54)
    * - R17
      - Each bit's reset shorted ``ea_out`` onto ``pg_cal``, the core's live
        bias in calibration; the core current collapsed and a positive
@@ -240,7 +240,7 @@ runs of this tree that cover each row.
        VDDA), C_bg 40 pF at ``vbg``.
      - ``psrr`` at three corners, with its node table.
      - met at the three corners: 55.6, 56.6 and 55.6 dB at tt, ss_cold and
-       ff_hot in the clean-clone run of 101a633
+       ff_hot in the clean-clone run of bee1255
    * - R20
      - Core mirror devices of 64 um2 give about 0.22 % per ratio against
        the plan's 0.06 %.
@@ -248,7 +248,7 @@ runs of this tree that cover each row.
      - Each branch 2,025 um2, one 45u/45u device (design notes 44, 45).
      - ``drift`` over the 12 seeds.
      - ``core_open`` over the 12 seeds gives 0.039 and 0.050 % per ratio
-       in the clean-clone run of 101a633 (rows ``mirror_sigma_m2`` and ``mirror_sigma_m3``
+       in the clean-clone run of bee1255 (rows ``mirror_sigma_m2`` and ``mirror_sigma_m3``
        met); the planted fault ``core_m3_finger`` is caught by
        ``mirror_m3``
    * - R21
@@ -257,7 +257,9 @@ runs of this tree that cover each row.
      - risks rows 1, 5
      - The calibration bias OTA runs from a 4 uA tail (was 1 uA).
      - ``system`` and ``startup`` at 125 C; ``make cal-check`` at ff_hot.
-     - bias faster; no settled-bias gate on ``ready`` yet
+     - bias faster; no settled-bias gate on ``ready`` yet, and no supply
+       threshold: on the 1 ms ramp the search starts at VDDA = 1.7 to
+       2.2 V (design note 54, pending ``ready_settled``)
    * - R22
      - Benches averaged the rotation ripple away; row 1 holds at every
        instant.
@@ -266,7 +268,7 @@ runs of this tree that cover each row.
        ripple beside it; C_bg 40 pF (pole near 28 kHz).
      - ``drift``.
      - half ripple of the live rotations at both temperature ends 0.003 mV
-       at tt and 0.11 to 0.40 mV over the 12 seeds in the clean-clone run of 101a633,
+       at tt and 0.11 to 0.40 mV over the 12 seeds in the clean-clone run of bee1255,
        inside the plan's 0.5 mV
    * - R23
      - Smaller repairs: ``noise`` gave no value, ``offset.sp`` drove its
@@ -280,7 +282,7 @@ runs of this tree that cover each row.
        up-shifters and loads the amplifier with the comparator (design note
        27); the other items are listed in ``signoff/pending``.
      - CI on a clean clone; ``offset`` at tt, ss_cold and ff_hot (0.38,
-       0.39 and 0.39 mV with the DAC's half leg in run, the clean-clone run of 101a633).
+       0.39 and 0.39 mV with the DAC's half leg in run, the clean-clone run of bee1255).
      - partly mended
 
 3. Findings on the calibrated tree
@@ -311,9 +313,9 @@ same columns as the ones above.
        as before (design note 41).
      - ``system`` and ``startup`` at the three corners, -40 and 125 C.
      - every ``system`` run completes in the clean-clone run of
-       101a633 (ff_hot -40 C: 596.89 mV, settled at 129.9 us); the
-       ``startup`` run at ss_cold and -40 C needs the repeat of design
-       note 53
+       bee1255 (ff_hot -40 C: 596.89 mV, settled at 129.9 us), and with
+       the comparator's tail of design note 54 every ``startup`` run
+       completes on its first attempt
    * - R25
      - The calibrated output sat 4 to 9 mV high, and ss_cold met row 1
        only on the nominal die: the residue lay on one side (0 to +1
@@ -342,7 +344,7 @@ same columns as the ones above.
        circuit where an op lands outside it (design note 46).
      - ``drift``, ``line``, ``model`` and ``stab_core`` at ss_cold.
      - rows 1, 2 and model measured at ss_cold in the clean-clone run
-       of 101a633 (0.96 %, 43.8 ppm/C, 0.39 mV); ``stab_core`` 75.3
+       of bee1255 (0.96 %, 43.8 ppm/C, 0.39 mV); ``stab_core`` 75.3
        and 73.2 degrees at ss_cold and ff_hot
    * - R27
      - The held decks rotated the Q1 role with ideal levels behind
@@ -355,7 +357,7 @@ same columns as the ones above.
      - ``drift`` against ``system`` at the same corner and temperature
        (``doc/held-vs-system.md``).
      - held output within 0.05 mV of ``system`` at every corner and
-       temperature end in the clean-clone run of 101a633
+       temperature end in the clean-clone run of bee1255
    * - R28
      - The live rotation was read 2.5 loop time constants after a start
        in DEM state 0.
@@ -364,7 +366,7 @@ same columns as the ones above.
        temperature ends (design note 49).
      - ``drift`` ripple beside row 1, over the 12 seeds.
      - half ripple 0.003 mV at tt and 0.11 to 0.40 mV over the 12
-       seeds in the clean-clone run of 101a633
+       seeds in the clean-clone run of bee1255
    * - R29
      - CI took 332 to 367 CPU-minutes against 240.
      - blocks every landing
@@ -372,11 +374,13 @@ same columns as the ones above.
        node and the units' self-heating, design note 45), and the held
        benches end their calibration transient at ``done`` (design note
        50). ngspice's own trtol (``xtrtol=7``) halved the time points but
-       stopped three of six start-up runs at DEM handovers, so it is not
-       used.
+       stopped start-up runs at DEM handovers and, with make-before-break
+       switch drivers, in calibration decisions at VDDA below 2.3 V, so it
+       is not used (design notes 45 and 54). The comparator's faster tail
+       removed the start-up bench's repeat with 100 ns steps.
      - ``doc/cpu-times.md`` from the CI run.
-     - not met: 426.7 CPU-minutes and 62.7 minutes in the clean-clone
-       run of 9f8fa1b against 240 and 45 (pending ``cpu_budget``)
+     - not met: 387.3 CPU-minutes and 57.0 minutes in the clean-clone
+       run of bee1255 against 240 and 45 (pending ``cpu_budget``)
    * - R30
      - ``stab_buf`` drove the buffer from an ideal source without C_bg,
        and its planted fault (the 2 pF input capacitor) was caught only
@@ -390,8 +394,10 @@ same columns as the ones above.
      - ``stab_buf`` at the three corners; fault ``ea_load_fingers``
        against ``offset_corners``.
      - ``stab_buf`` 67.5, 69.1 and 65.9 degrees in the clean-clone run
-       of 101a633; the planted fault was caught by its offset rows in
-       scratch runs
+       of bee1255, where the planted fault was caught by
+       ``offset_corners``; the bench still biases the branch copy from an ideal
+       4 uA corrected once, not from ``pg`` of the settled circuit
+       (pending ``stab_buf_bias``)
    * - R31
      - Smaller repairs: ``make sim`` failed on a fresh clone, command
        benches lost the controller in a path with capital letters, the

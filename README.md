@@ -34,20 +34,12 @@ clock (dynamic element matching), because the kit gives each npn instance a
 ## 2. Results
 
 The figures below come from the whole `signoff run signoff/vref.toml` of a
-`.ci/run` on a clean clone of commit 101a633, with an empty HOME, with the
+`.ci/run` on a clean clone of commit bee1255, with an empty HOME, with the
 extracted `vref_qarray`, `vref_rarray`, `vref_pair` and `vref_route` and the
-other blocks as schematic. In that commit the `startup` bench was a plain
-deck, and its ss_cold run at -40 C stopped at 937.6 us in the last decision
-of the calibration (design note 53). The bench now repeats such a run once
-with 100 ns steps. The ss_cold start-up figure at -40 C comes from that
-run's deck with 100 ns steps, run again by hand in a copy of its folder
-(scratch), which is what the repeat runs; the other five start-up figures
-come from the clean-clone run. A later clean-clone `.ci/run` of commit
-9f8fa1b, with the repeat, ended SIGNOFF PASS on every configuration with
-the same start-up figures (601.342 mV at ss_cold and -40 C after the
-repeat), in 62.7 minutes and 426.7 CPU-minutes.
-Rows not met or not built are listed with their reasons in
-`signoff/pending`.
+other blocks as schematic. It ended SIGNOFF PASS on every configuration, in
+57.0 minutes and 387.3 CPU-minutes; every whole-circuit run completed on
+its first attempt. Rows not met or not built are listed with their reasons
+in `signoff/pending`.
 
 | row | figure | limit | tt 27 C | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C |
 |---|---|---|---|---|---|---|
@@ -69,18 +61,15 @@ The nominal die reads 600.10 mV at tt and 27 C, and the worst corner,
 ss_cold at 125 C, reads 605.76 mV in `system` and 605.75 mV held after a
 -40 C calibration, 3.2 mV inside the 609 mV edge of row 1. Every run ended
 on code 31. Over the 12 mismatch seeds at tt the drift runs give 0.22 to
-0.66 % of accuracy and 11.0 to 27.9 ppm/C, with a half ripple of the
+0.66 % of accuracy and 10.9 to 27.9 ppm/C, with a half ripple of the
 rotation of 0.11 to 0.40 mV; the amplifier's offset before calibration
 spans -4.88 to +3.88 mV, and the core mirror ratios spread by 0.039 and
 0.050 % (1 sigma) against 0.06 %. The held benches agree with `system`
 within 0.05 mV at every corner and temperature end (`doc/held-vs-system.md`).
 The controller's benches give no failure and no unknown output, and the
 stock flow routes it with no violation, 798.4 ns of setup slack and
-0.095 ns of hold slack at the slow and fast corners. In that run the planted faults core_m3_finger,
-dem_skips_unit and qarray_short_strips were caught; the buffer fault of
-that commit gave no figure instead of a missed row, and its replacement,
-ea_load_fingers, moved the offset to -26 to -32 mV in scratch runs of the
-offset bench. `doc/cpu-times.md` has the CPU time of each bench, `doc/datasheet.md`
+0.095 ns of hold slack at the slow and fast corners. In that run the four planted faults (core_m3_finger, dem_skips_unit,
+ea_load_fingers and qarray_short_strips) were caught. `doc/cpu-times.md` has the CPU time of each bench, `doc/datasheet.md`
 the datasheet and `doc/cal-check.md` the calibration check.
 
 ## 3. Use

@@ -49,47 +49,41 @@ time reversals; neither was kept.
 
 ## 3. Whole CI run
 
-`.ci/run` on a clean clone of commit 9f8fa1b, with an empty HOME, in a
+`.ci/run` on a clean clone of commit bee1255, with an empty HOME, in a
 folder whose path holds capital letters, exited 0 with SIGNOFF PASS on
-every configuration. It took 25,599 s of CPU time (426.7 CPU-minutes, user
-and system) and 62.7 minutes of wall time on the 8-core machine, measured
+every configuration. It took 23,236 s of CPU time (387.3 CPU-minutes, user
+and system) and 57.0 minutes of wall time on the 8-core machine, measured
 with `/usr/bin/time` around the script, with no other simulation running
-for most of it. Its `startup` run at ss_cold and -40 C stopped at 937.6 us
-as below and was repeated with 100 ns steps (601.342 mV), which is the
-largest single run, about 40 minutes of wall time. The table below comes
-from the earlier run of commit 101a633.
+after its first 15 minutes. Every whole-circuit run completed on its first
+attempt; against the run of 9f8fa1b (426.7 CPU-minutes, 62.7 minutes) the
+start-up run at ss_cold and -40 C no longer stops and is not repeated
+(design note 54).
 
-`.ci/run` on a clean clone of commit 101a633, with an empty HOME, took
-22,934 s of CPU time (382.2 CPU-minutes, user and system) and 80.0 minutes
-of wall time on the 8-core machine, measured with `/usr/bin/time` around
-the script. Other simulations shared the machine for most of that run (up
-to 14 ngspice processes on the eight cores), so the wall time is inflated
-and the CPU time is the figure to compare. In that commit `startup` was a
-plain deck.
+The table gives each bench's runs. The wall time of a run is the time
+between its command file and its log in the run folder, with up to eight
+runs sharing the eight cores, so it stands near the run's CPU time. The
+held benches print the CPU time of their parts; the per-run CPU times of
+`startup` and `system` come from scratch runs of the same tree with
+`/usr/bin/time` around `signoff sim`.
 
-The CPU time of the held benches' parts comes from the figures that each
-run prints (calibration transient, held points, live rotations); the others
-are estimated from the CPU time per run measured alone in scratch runs of
-the same tree.
-
-| bench | runs | CPU per run | sum | plan | note |
+| bench | runs | wall per run | sum of wall | CPU per run (measured) | note |
 |---|---|---|---|---|---|
-| `startup` | 6 | about 24 min with 200 ns steps | about 140 min | 5 min | ss_cold at -40 C stops at 937.6 us and is now repeated with 100 ns steps (17 min) |
-| `drift` | 15 | 5.5 to 11.8 min | about 100 min | 4 min | calibration 130 to 163 s, held points 67 to 434 s, two live rotations 109 to 239 s |
-| `system` | 9 | about 8 min | about 70 min | 5 min | every run completes |
-| `line` | 3 | 4.0 to 18.3 min | about 26 min | 1 min | at ff_hot every supply point of every state is settled by a transient |
-| `model` | 3 | 4 to 9 min | about 18 min | | |
-| `stab_core`, `psrr`, `noise` | 9 | 0.3 to 6 min | about 20 min | 1 min | |
-| `flow` | 1 | 4.6 min | 4.6 min | | two cores |
-| `offset`, `core_open`, `stab_buf`, `logic` | 34 | seconds | about 3 min | 1 min | |
+| `startup` | 6 | 17.3 to 24.1 min | 127.5 min | 20.8 to 27.6 min | 1.05 ms of the whole circuit each |
+| `drift` | 15 | 6.8 to 12.8 min | 123.5 min | | calibration 2,198 s, held points 1,800 s, rotations 2,634 s over the 15 runs |
+| `system` | 9 | 7.5 to 9.6 min | 77.3 min | 8.6 to 9.3 min | 320 us of the whole circuit each |
+| `line` | 3 | 4.1 to 19.5 min | 28.0 min | | calibration 477 s, held points 1,188 s; at ff_hot every supply point of every state is settled by a transient |
+| `model` | 3 | 4.4 to 9.9 min | 22.7 min | | calibration and held sweep 1,279 s, block decks 65 s |
+| `stab_core`, `psrr`, `noise` | 9 | 0.2 to 6.8 min | 16.4 min | | |
+| `flow` | 1 | 3.2 min | 3.2 min | | two cores |
+| `offset`, `core_open`, `stab_buf`, `logic` | 34 | seconds | 1.8 min | | |
 
-The start-up runs alone take about 140 CPU-minutes, so the plan's 240
-CPU-minutes and 45 minutes of wall time are not met. Every time point of a
-whole-circuit run costs the PSP evaluation of about 420 MOS devices and
-the kit cells, and with the XSPICE parts ngspice lowers trtol to 1, so the
-clock and DEM edges take about 60 time points a microsecond after
+The whole-circuit transients (start-up, system and the 21 calibration
+transients of the held benches) take about 270 of the 387 CPU-minutes.
+Every time point of them costs the PSP evaluation of about 420 MOS devices
+and the kit cells, and with the XSPICE parts ngspice lowers trtol to 1, so
+the clock and DEM edges take about 60 time points a microsecond after
 calibration (89,877 points for a 1.05 ms start-up run at tt, 23.5
-CPU-minutes, scratch run).
+CPU-minutes, scratch run of an earlier tree).
 
 ## 4. Solver setting tried for the budget
 
@@ -97,5 +91,8 @@ CPU-minutes, scratch run).
 at tt took 47,314 time points and 10.4 CPU-minutes against 89,877 and
 23.5, and a `system` run about 3.3 CPU-minutes against 8. After the
 repairs of design note 45 all nine `system` runs completed with it, but
-three of the six `startup` runs stopped in run at DEM handovers (491.6,
-652.5 and 873.6 us), so it was not kept (design note 45).
+three of the six `startup` runs stopped (491.6, 652.5 and 873.6 us), so it
+was not kept (design note 45). Design note 54 records a second attempt
+with make-before-break switch drivers and a faster comparator: the drivers
+held the handover order but every start-up run still stopped, in
+comparator decisions of the calibration at VDDA below 2.3 V.

@@ -109,13 +109,10 @@ The sequence at 1 MHz is summarised below.
 ## 4. Electrical characteristics
 
 The figures below come from the whole `signoff run signoff/vref.toml` of a
-`.ci/run` on a clean clone of commit 101a633. In it `vref_qarray`,
+`.ci/run` on a clean clone of commit bee1255. In it `vref_qarray`,
 `vref_rarray`, `vref_pair` and `vref_route` are extracted and the other
-blocks are schematic. In that commit `startup` was a plain deck, and its
-ss_cold run at -40 C stopped in the last decision of the calibration; that
-figure comes from the same deck with 100 ns steps, run again by hand in a
-copy of its folder (scratch), which is what the bench's repeat now runs
-(design note 53).
+blocks are schematic. Every whole-circuit run completed on its first
+attempt.
 
 The corners are tt (3.3 V, 27 C, typical passives), ss_cold (2.3 V, -40 C,
 wcs) and ff_hot (3.6 V, 125 C, bcs). The system and start-up rows are also
@@ -156,7 +153,7 @@ The mismatch run holds 12 fixed seeds at tt. Its figures are given below.
 | row | figure | limit | 12 samples |
 |---|---|---|---|
 | 1, accuracy | largest error from -40 to 125 C | 1.5 % | 0.22 to 0.66 % |
-| 2, drift | box method, -40 to 125 C | 75 ppm/C | 11.0 to 27.9 ppm/C |
+| 2, drift | box method, -40 to 125 C | 75 ppm/C | 10.9 to 27.9 ppm/C |
 | ripple | half peak-to-peak of the rotation, both temperature ends | 0.5 mV (plan) | 0.11 to 0.40 mV |
 | offset | before calibration | reported | -4.88 to +3.88 mV |
 | mirror | M2/M1 and M3/M1, 1 sigma | 0.06 % | 0.039 and 0.050 % |
@@ -291,10 +288,9 @@ signoff/pending.
 |---|---|---|---|
 | noise (stretch) | 50 uVrms | 117.1 uVrms at ss_cold | set by the amplifier's output mirrors and out of reach at the planned currents (R8) |
 | drift (stretch) | 40 ppm/C | 9.9 ppm/C at ff_hot, 43.8 ppm/C at ss_cold | the ss tilt (design note 52) |
-| CPU budget | 240 CPU-minutes | 426.7 CPU-minutes | start-up runs of 1 ms at six corners and temperatures, and the held benches (doc/cpu-times.md) |
-| comparator at low supply | | start-up at ss_cold and -40 C completes only with 100 ns steps | the comparator decides slowly at VDDA near 2.1 V (design note 53) |
+| CPU budget | 240 CPU-minutes | 387.3 CPU-minutes | start-up runs of 1 ms at six corners and temperatures, and the held benches (doc/cpu-times.md) |
 
-The ripple-path AC run, `ready` settling, the review cases, the crossings,
-the calibration check's two listed misses, the DEM handover and the
-extracted array's self-heating flag are listed in signoff/pending with their
-reasons.
+The ripple-path AC run, `ready` settling and supply threshold, the review
+cases, the crossings, the calibration check's two listed misses, the DEM
+handover, the buffer bench's bias and the extracted array's self-heating
+flag are listed in signoff/pending with their reasons.
