@@ -11,6 +11,9 @@ RTL     := rtl/vref_sar.sv rtl/vref_sar_cosim.sv
 VVP     := build/rtl/vref_sar.vvp
 
 PDK_ROOT    ?= /opt/pdk
+# The kit's .spiceinit finds its OSDI models through PDK, which a shell may
+# set to another kit.
+export PDK  := ihp-sg13g2
 KLAYOUT     ?= klayout
 LAYOUTS     := $(wildcard layout/vref_*.py)
 GDS         := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))

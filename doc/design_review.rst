@@ -32,11 +32,11 @@ run stands in the current tree.
      - ``drift`` over the 12 seeds with rotation; a recorded run with the
        rotation stopped.
      - ``drift`` over the 12 seeds in the clean-clone run of bee1255: 0.22 to 0.66 %
-       and 10.9 to 27.9 ppm/C, every sample met. On an earlier tree
-       ``make review`` r1 on one
-       mismatch die (seed 8, schematic leaves): 1.387 % and 19.5 ppm/C as
-       the period mean of the nine states, 0.853 % and 38.9 ppm/C with the
-       rotation stopped in state 0 (``doc/review-cases.md``)
+       and 10.9 to 27.9 ppm/C, every sample met. ``make review`` r1 on
+       commit d3e7a18, one mismatch die (seed 8, schematic leaves, code
+       36): 0.254 % and 29.9 ppm/C as the period mean of the nine states,
+       1.854 % and 26.6 ppm/C with the rotation stopped in state 0
+       (``doc/review-cases.md``)
    * - R2
      - A DAC current into a weak-inversion pair gives a trim step that scales
        with absolute temperature (0.78x at -40 C, 1.33x at 125 C).
@@ -46,9 +46,9 @@ run stands in the current tree.
      - ``offset`` at codes 0 and 63 over temperature; calibrate cold, read hot.
      - trim span at codes 0 and 63 printed by ``offset`` (15.74 mV at tt);
        the over-temperature check ran only as a block bench (-0.06 % and
-       +0.18 %); ``make review`` r2 (calibrate at -40 C, read at 125 C)
-       stops in the power-up of its -40 C calibration at 2.74 us on the
-       schematic leaves, so no figure
+       +0.18 %); ``make review`` r2 on commit d3e7a18: calibrated at
+       -40 C and at 125 C the die finds code 31 both times and reads
+       601.11 mV at 125 C either way
    * - R3
      - The Miller capacitor kept the previous bits' charge, so each strobe
        read the sum of all residues (+1.30 mV ends at code 32, not 34).
@@ -57,9 +57,9 @@ run stands in the current tree.
        through release.
      - ``make cal-check``: +1.3, +3.1, -1.6, -2.6 mV forced, code within one
        of ideal.
-     - ``make cal-check`` at tt, ss_cold and ff_hot before the mirror and
-       kick repairs: every code within one of the ideal, 19 of 21 cases
-       with the residue within half a step (``doc/cal-check.md``)
+     - ``make cal-check`` at tt, ss_cold and ff_hot on commit d3e7a18:
+       every code within one of the ideal, 17 of 21 cases with the residue
+       within half a step, four listed misses (``doc/cal-check.md``)
    * - R4
      - Switching the inverting input closed the core loop with positive
        feedback.
@@ -88,8 +88,9 @@ run stands in the current tree.
      - ``system``; a copy with Cc ten times larger must report ``t_settle``
        beyond 143 us.
      - ``system`` follows the rule; ``make review`` r6 (Cc ten times larger)
-       reported ``t_settle`` 235.0 us on an earlier tree
-       (``doc/review-cases.md``), not run again on this tree
+       reported ``t_settle`` 235.0 us on an earlier tree; on commit
+       d3e7a18 it stopped at 143.5 us with "timestep too small" in unit 0,
+       so no figure (listed miss, pending ``review_cases``)
    * - R7
      - Riso and the loop alone cannot give 30 dB at 100 kHz.
      - risks row 4
@@ -152,9 +153,10 @@ run stands in the current tree.
        to carry current, which it does only with headroom to spare.
      - ``startup`` with a planted amplifier offset.
      - ``ready`` needs the replica's current and the kick off; ``make
-       review`` r13 (+12 mV planted, 1 ms ramp, tt) ended at 603.8 mV on
-       an earlier tree and stopped at 635.6 us on a later one; not run
-       again on this tree
+       review`` r13 (+12 mV planted, 1 ms ramp, tt) on commit d3e7a18:
+       600.16 mV, ``done`` at 654.5 us; ``ready`` still lets the search
+       start below the 2.3 V minimum (design note 54, pending
+       ``ready_settled``)
    * - R14
      - With an NMOS second stage the Miller capacitor ties ``pg`` to ground
        above the dominant pole, so C_pg cannot hold the mirrors' source-gate
@@ -221,7 +223,7 @@ runs of this tree that cover each row.
      - ``make cal-check`` at tt, ss_cold and ff_hot with 0, +1.3, +3.1,
        -1.6, -2.6, +14 and -14 mV.
      - 21 of 21 cases within one code at the three corners, every
-       transient complete (``doc/cal-check.md``)
+       transient complete, on commit d3e7a18 (``doc/cal-check.md``)
    * - R18
      - Completed, the drift and start-up runs would overrun CI's limit.
      - blocks every landing
@@ -330,8 +332,8 @@ same columns as the ones above.
        at the three corners.
      - nominal die 600.10 mV at tt and 27 C; ss_cold 605.76 mV at 125
        C, 3.2 mV inside row 1; mirror sigmas 0.039 and 0.050 %; ``make
-       cal-check`` 19 of 21 with the residue inside half a step before
-       the mirror and kick repairs (two listed misses); ``make yield``
+       cal-check`` 17 of 21 with the residue inside half a step on commit
+       d3e7a18 (four listed misses, 0.004 to 0.082 mV beyond it); ``make yield``
        per corner on the model (``doc/yield.md``), 95.5 % at ss_cold
        before the single mirror devices
    * - R26
@@ -410,5 +412,7 @@ same columns as the ones above.
        once a period (design note 39); records name paths relative to the
        checkout.
      - ``make logic`` (three upset cases); CI on a clean clone.
-     - mended; cal-check, crossings and review cases not run again on
-       this tree (pending)
+     - mended; ``make cal-check``, ``make crossings`` and ``make review``
+       run again on commit d3e7a18 with their records in ``doc/``; one
+       review case (r6) and four cal-check residues are listed misses
+       (pending)

@@ -6,8 +6,9 @@ were not run in this record.
 
 | case | run | result |
 |---|---|---|
-| r1 | drift at tt, mismatch seed 8, code 30, period mean of the nine states | worst error 1.387 %, box drift 19.5 ppm/C, -40 C 606.36 mV, 27 C 607.70 mV, 125 C 608.32 mV |
-| r1 | drift at tt, mismatch seed 8, code 30, stopped in state 0 | worst error 0.853 %, box drift 38.9 ppm/C, -40 C 598.71 mV, 27 C 597.73 mV, 125 C 594.88 mV |
-| r2 | see build/review | run failed: review_cases.py: ngspice failed on calibrate.sp, see build/review/r2_-40/calibrate.log |
-| r6 | system at tt, run capacitor 240 pF (ten times) | 595.54 mV, settled at 235.0 us, done at 153.5 us, code 31 |
-| r13 | startup at tt, 1 ms ramp, +12 mV planted | run failed, see build/review/r13_startup.log |
+| r1 | drift at tt, mismatch seed 8, code 36, period mean of the nine states | worst error 0.254 %, box drift 29.9 ppm/C, -40 C 598.56 mV, 27 C 600.63 mV, 125 C 601.52 mV |
+| r1 | drift at tt, mismatch seed 8, code 36, stopped in state 0 | worst error 1.854 %, box drift 26.6 ppm/C, -40 C 591.34 mV, 27 C 591.24 mV, 125 C 588.88 mV |
+| r2 | tt, output at 125 C, code found at -40 C (31) | 601.11 mV, period mean of the static states (from 601.11 to 601.11) |
+| r2 | tt, output at 125 C, code found at 125 C (31) | 601.11 mV, period mean of the static states (from 601.11 to 601.11) |
+| r6 | system at tt, run capacitor 240 pF (ten times) | run failed, see build/review/r6_system.log |
+| r13 | startup at tt, 1 ms ramp, +12 mV planted | 600.16 mV, done at 654.5 us |
