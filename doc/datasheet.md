@@ -291,6 +291,7 @@ signoff/pending.
 | CPU budget | 240 CPU-minutes | 387.3 CPU-minutes | start-up runs of 1 ms at six corners and temperatures, and the held benches (doc/cpu-times.md) |
 
 The ripple-path AC run, `ready` settling and supply threshold, the review
-cases, the crossings, the calibration check's two listed misses, the DEM
-handover, the buffer bench's bias and the extracted array's self-heating
-flag are listed in signoff/pending with their reasons.
+case that stopped (r6), the calibration check's four listed misses of the
+residue, the DEM handover, the buffer bench's bias and the extracted
+array's self-heating flag are listed in signoff/pending with their
+reasons.
