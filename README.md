@@ -38,7 +38,8 @@ The figures below come from the whole `signoff run signoff/vref.toml` of a
 extracted `vref_qarray`, `vref_rarray`, `vref_pair` and `vref_route` and the
 other blocks as schematic. It ended SIGNOFF PASS on every configuration, in
 57.0 minutes and 387.3 CPU-minutes; every whole-circuit run completed on
-its first attempt. Rows not met or not built are listed with their reasons
+its first attempt, while the held live rotation at 125 C was repeated with
+`reltol=1e-4` in 8 of the 12 mismatch samples (`signoff/pending`). Rows not met or not built are listed with their reasons
 in `signoff/pending`.
 
 | row | figure | limit | tt 27 C | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C |

@@ -112,7 +112,8 @@ The figures below come from the whole `signoff run signoff/vref.toml` of a
 `.ci/run` on a clean clone of commit bee1255. In it `vref_qarray`,
 `vref_rarray`, `vref_pair` and `vref_route` are extracted and the other
 blocks are schematic. Every whole-circuit run completed on its first
-attempt.
+attempt; the held live rotation at 125 C was repeated with `reltol=1e-4`
+in 8 of the 12 mismatch samples.
 
 The corners are tt (3.3 V, 27 C, typical passives), ss_cold (2.3 V, -40 C,
 wcs) and ff_hot (3.6 V, 125 C, bcs). The system and start-up rows are also
