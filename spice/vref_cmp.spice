@@ -31,10 +31,10 @@ xcsn sn   vdda   cap_cmim w=36u l=36u                      $ matches xcsp
 
 * input pair and tail
 * The inputs sit near pg, 1.0 V above vssa at ss_cold, so the pair is NMOS.
-* A 0.3u/10u tail left dp and dn falling for about 80 ns after a decision
-* and took 275 ns to decide 2 mV at ss, -40 C and VDDA = 1.9 V, and
-* whole-circuit transients stopped there (design note 54). This tail decides
-* 2 mV in 40 ns at that point and in 5 ns at 2.3 V.
+* A 0.3u/10u tail took 275 ns to decide 2 mV at ss, -40 C and VDDA = 1.9 V,
+* and the start-up run at ss_cold and -40 C stopped in such a slow decision
+* at VDDA = 2.16 V (design notes 53 and 54). This tail decides 2 mV in 40 ns
+* at 1.9 V and in 5 ns at 2.3 V.
 xm13 tail ev     vssa vssa sg13_hv_nmos w=2u   l=1u   ng=1  $ decides and clears dp and dn within a few ns
 xm14 dp   sp     tail vssa sg13_hv_nmos w=20u l=2u    ng=4  $ 40 um2 each, offset 1.6 mV sigma for the pair
 xm15 dn   sn     tail vssa sg13_hv_nmos w=20u l=2u    ng=4  $ matches xm14

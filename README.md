@@ -66,7 +66,9 @@ on code 31. Over the 12 mismatch seeds at tt the drift runs give 0.22 to
 rotation of 0.11 to 0.40 mV; the amplifier's offset before calibration
 spans -4.88 to +3.88 mV, and the core mirror ratios spread by 0.039 and
 0.050 % (1 sigma) against 0.06 %. The held benches agree with `system`
-within 0.05 mV at every corner and temperature end (`doc/held-vs-system.md`).
+within 0.05 mV at every corner and temperature end (`doc/held-vs-system.md`,
+from the run of 101a633; in the run of bee1255 the largest difference is
+0.041 mV, ff_hot at -40 C).
 The controller's benches give no failure and no unknown output, and the
 stock flow routes it with no violation, 798.4 ns of setup slack and
 0.095 ns of hold slack at the slow and fast corners. In that run the four planted faults (core_m3_finger, dem_skips_unit,

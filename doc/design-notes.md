@@ -1047,13 +1047,18 @@ has headroom, would remove it.
 The comparator's tail was a 0.3u/10u device. In a scratch deck of `vref_cmp`
 alone it took 275 ns to decide a 2 mV input at ss, -40 C and VDDA = 1.9 V,
 76 ns at 2.3 V and 33 ns at tt and 3.3 V. In a `system` run at tt and -40 C
-with `xtrtol=7` (scratch) the transient stopped at 75.559 us, after a
-decision of the calibration, while `dp` was still falling towards the tail
-node some 80 ns after the latch had settled. The tail is now 2u/1u: the
-same inputs are decided in 40 ns, 5.2 ns and 2.7 ns, and a 0.3 mV input is
-still decided the right way round at tt and at ss, -40 C (no mismatch in
-that deck). With the new tail the same `system` run completed with
-`xtrtol=7` in 22,920 time points.
+with `xtrtol=7` (scratch, on a tree that also held the switch drivers of
+the first two rows of the table below) the transient stopped at 75.559 us,
+after a decision of the calibration, while `dp` was still falling towards
+the tail node some 80 ns after the latch had settled. The tail is now
+2u/1u: the same inputs are decided in 40 ns, 5.2 ns and 2.7 ns, and a 0.3 mV
+input is still decided the right way round at tt and at ss, -40 C (no
+mismatch in that deck). With the new tail, and the drivers of the second
+row, the same `system` run completed with `xtrtol=7` in 22,920 time
+points. The comparator's offset with the new tail was not measured over
+mismatch; the 12 mismatch dies of the CI run of bee1255 calibrate as
+before except sample 6, which ends one code lower and closer to 600 mV
+(0.26 % against 0.61 % of accuracy).
 
 `xtrtol=7` was tried again for the CPU budget (design note 45), in scratch
 runs of `signoff sim` with the option added to a copy of
