@@ -416,3 +416,10 @@ same columns as the ones above.
        run again on commit d3e7a18 with their records in ``doc/``; one
        review case (r6) and four cal-check residues are listed misses
        (pending)
+   * - R32
+     - The datasheet gave older runs' yield, model and ss_cold figures, and
+       labelled its curves with section 4's run.
+     - minor
+     - Figures from ``doc/yield.md`` and section 4's run; curves name e6ae8f9.
+     - datasheet read against its records
+     - mended

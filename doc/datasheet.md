@@ -176,42 +176,41 @@ ss_cold has no transistor curve in them.
 
 Mean of the nine static DEM states against temperature after calibration
 at the corner's own temperature, from the state sweeps of the `drift` bench
-(CI run of section 4, extracted leaves). The heavy lines are tt (code 31) and ff_hot (code 31), the
-grey ones 11 of the 12 mismatch samples at tt (codes 27 to 37; sample 4
-gives no curve).
-The curves are static means and leave out the rotation shift of section 4.
-The dashed lines are the model's output after calibration from the `model`
-bench of the same run. ss_cold gives no transistor curve; there the model
-predicts 604.8 mV at -40 C rising to 609.5 mV at 125 C, above the +1.5 %
-limit. The dotted lines are the ±1.5 % limits.
+(CI run of e6ae8f9, extracted leaves). The heavy lines are tt (code 31)
+and ff_hot (code 31), the grey ones 11 of the 12 mismatch samples at tt
+(codes 27 to 37; sample 4 gives no curve). The curves are static means and
+leave out the rotation shift of section 4. The dashed lines are the model's
+output after calibration from the `model` bench of the same run, the only
+curve at ss_cold. The dotted lines are the ±1.5 % limits.
 
 ### 5.2 Start-up and calibration
 
 ![Start-up and calibration at tt](datasheet_startup.png)
 
-Output, VDDA, `done` and the code of the `system` deck at tt and 27 C (CI run of section 4,
-extracted leaves), run again with a `wrdata` of those vectors. VDDA rises in 10 us, the
-code settles on 31 and `done` rises at 127.5 us. The output is within 6 mV
-of its final 603.0 mV from 48.1 us.
+Output, VDDA, `done` and the code of the `system` deck at tt and 27 C (CI
+run of e6ae8f9, extracted leaves), run again with a `wrdata` of those
+vectors. VDDA rises in 10 us, the code settles on 31 and `done` rises at
+127.5 us. The output is within 6 mV of its final 603.0 mV from 48.1 us.
 
 ### 5.3 Supply rejection
 
 ![Supply rejection at tt](datasheet_psrr.png)
 
 Rejection from VDDA to `vref` at tt with the code held at 31 and DEM state
-0, from the held AC deck of the `psrr` bench (CI run of section 4, extracted leaves), run again with a
-`wrdata` of the rejection. It is 55.5 dB at 100 kHz, and the dotted line is
-the 30 dB limit.
+0, from the held AC deck of the `psrr` bench (CI run of e6ae8f9, extracted
+leaves), run again with a `wrdata` of the rejection. It is 55.5 dB at 100
+kHz, and the dotted line is the 30 dB limit.
 
 ### 5.4 Buffer loop gain
 
 ![Buffer loop gain at tt](datasheet_loop.png)
 
 Loop gain of `vref_buf` into the route's pi model and 2 pF at tt, by double
-injection at the buffer's feedback wire, from the `stab_buf` deck (CI run of section 4,
-route extracted, buffer schematic) run again with a `wrdata` of the gain
-and phase. The dotted line of the phase panel sits at -125 degrees, which
-leaves the 55 degree limit. The margin is 67.6 degrees at 3.13 MHz.
+injection at the buffer's feedback wire, from the `stab_buf` deck (CI run
+of e6ae8f9, route extracted, buffer schematic) run again with a `wrdata` of
+the gain and phase. The dotted line of the phase panel sits at -125
+degrees, which leaves the 55 degree limit. The margin is 67.6 degrees at
+3.13 MHz.
 
 ## 6. Model
 
@@ -220,20 +219,25 @@ The model of errors and noise (`numbat_vref/model.py`, described in
 every parameter taken from block decks at the same corner, and follows the
 controller's search. The `model` bench compares its calibrated output with
 the transistors' held points from -40 to 125 C. The table below gives its
-figures from the CI run (section 4 names it).
+largest differences from the CI run of section 4. The codes come from
+`signoff sim signoff/vref.toml model --corner C --samples 0` at each corner
+on commit a26ceca, whose simulation sources are those of bee1255; they gave
+the same largest differences.
 
 | corner | model / transistor code | largest difference | limit |
 |---|---|---|---|
-| tt | 31 / 31 | 0.33 mV | 2 mV |
-| ss_cold | | no figure (the held sweeps stop) | 2 mV |
-| ff_hot | 31 / 31 | 0.21 mV | 2 mV |
+| tt | 31 / 31 | 0.31 mV | 2 mV |
+| ss_cold | 31 / 31 | 0.39 mV | 2 mV |
+| ff_hot | 31 / 31 | 0.22 mV | 2 mV |
 
-`make yield` runs 10,000 dies on the model with the spreads that 11
-mismatch samples of the block decks give (`doc/yield.md`): 99.43 % of the
-dies fall within ±1.5 % (3 sigma 0.79 %) and all within 75 ppm/C (3 sigma
-18.1 ppm/C). The 10,000 dies took 1.8 CPU-seconds against 324.6 for one
-transistor drift run at tt in the same run. The comparator's offset is not
-drawn there.
+`make yield` runs 10,000 dies on the model at each corner with the spreads
+of 12 mismatch samples of the block decks (`doc/yield.md`, block decks of
+commit 2aab066, before the single core mirror devices of design note 45).
+Within ±1.5 % lie 100.00 % of the dies at tt and ff_hot and 95.54 % at
+ss_cold (worst die 2.014 %), and within 75 ppm/C lie all of them at each
+corner. The 10,000 dies at tt took 1.4 CPU-seconds against 333.4 for one
+transistor drift run at tt in the same script run. The comparator's offset
+is not drawn there.
 
 ## 7. Output route
 
@@ -244,7 +248,8 @@ extracted route's Y parameters from 1 kHz to 10 GHz, and
 `numbat_vref/pi.py` reduces them to a pi model (y_s = -Y12, y_p1 = Y11 +
 Y12, y_p2 = Y22 + Y12). The pad's C(f) = -1/(2 pi f Im(1/Y11)) is taken on
 the one-port with port a open. The pi model lumped at 1 MHz is given below
-for each corner (the `stab_buf` runs of the CI run of section 4, route extracted).
+for each corner (the `stab_buf` runs of the CI run of e6ae8f9, route
+extracted).
 
 | element | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -257,7 +262,7 @@ for each corner (the `stab_buf` runs of the CI run of section 4, route extracted
 
 C(f) at the pad and the sum of the pi model's shunts at tt, with the series
 R below, from the `route_y.txt` and `route_c.txt` of the `stab_buf` run at
-tt (CI run of section 4, extracted).
+tt (CI run of e6ae8f9, extracted).
 
 ## 8. Layout
 
